@@ -1,6 +1,6 @@
 # Gyrator-C bandpass: netlists, logic, tests and sign-off
 
-LEAVES := active_inductor neg_gm amp_reg bias_dac bias_ref limiter sf_out
+LEAVES := active_inductor neg_gm dac_array dac_conv amp_reg bias_ref limiter limiter_input sf_out
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -11,9 +11,9 @@ export PDK := ihp-sg13g2
 
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl check test demo clean
+.PHONY: all netlist rtl layout check test demo crossings settle spread clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -31,6 +31,19 @@ build/rtl/cal_ctrl.vvp: rtl/cal_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# One batch Magic run draws the core; its device cells land beside it
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/core.log 2>&1 </dev/null
+	@grep -q '^core size' build/layout/core.log || (tail -20 build/layout/core.log; exit 1)
+
+doc/core_layout.png: build/layout/core.gds tools/plot_layout.py
+	$(PYTHON_EXE) tools/plot_layout.py $< $@ 900
+
 check: all
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
@@ -41,8 +54,30 @@ test: check
 	done
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending
 
+# Each block's shortest bench at the crossings of benches/crossings.toml, outside CI (make -j4)
+CROSSING_BENCHES := bias limiter sf_out fmode startup
+CROSSING_CORNERS := slow_cold_high fast_hot_low ss_bcs ff_wcs
+CROSSINGS_FLAGS ?= --samples 0
+
+crossings: $(CROSSING_CORNERS:%=build/crossings/%.done)
+
+build/crossings/%.done: all
+	@mkdir -p $(@D)
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $* --out build/crossings/$* \
+	    $(CROSSINGS_FLAGS) >build/crossings/$*.log 2>&1 || echo "crossings: $* did not run to the end"
+	@touch $@
+
+# Frequency settling after the enable and after a code step, for cal_ctrl's waits
+settle: all
+	signoff sim benches/crossings.toml settle --corner tt
+	signoff sim benches/crossings.toml settle --corner slow_cold
+
 demo: all
 	signoff sim signoff/gyrator_bpf.toml calib --corner tt
+
+# one corner factor at a time, about an hour on two ngspice processes
+spread: netlist
+	$(PYTHON) tools/spread.py --jobs 2 --out doc/spread.md
 
 clean:
 	rm -rf build

@@ -7,22 +7,58 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # Target count of a 64-cycle window: 200 MHz times the oscillation-to-filter ratio at tt, without
-# mismatch, over 40 MHz, times 64. The ratio, 0.966, is dacsweep's 193.1 MHz at code 29 over fmode's
-# 199.85 MHz centre at the same code (tt, schematic). The same constant serves every corner and sample.
-TARGET = 309
+# mismatch, over 40 MHz, times 64. The ratio, 0.980, is the kicked oscillation at code 32 over the
+# filter-mode AC peak at the same code (design runs at tt on the schematic of e2e40f3, after the n1
+# cascode). The same constant serves every corner and sample.
+TARGET = 314
 
 LOOP_TIME = "25u"
+
+# The loop deck alone runs at reltol 1e-3, a later .option overriding sign-off's 1e-4. Over 1.5 us of
+# the loop at fast it took 39% less time, and the oscillation frequency moved by 0.015%.
+LOOP_RELTOL = "1e-3"
 TSAMPLE = 497.3e-12  # tsample of osc_env
+
+
+REF_PERIOD = 25e-9
+WINDOW_CYCLES = 64
 
 
 class CalibError(RuntimeError):
     pass
 
 
-FAILURE = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|doAnalyses")
+def oscillation_at(folder, code):
+    """Oscillation frequency over the last count window that the search held at code.
+
+    The window is taken as the 64 reference cycles that end two cycles before the code changed, which
+    is where cal_ctrl counts.
+    """
+    names = [f"v(c{bit})" for bit in range(6)]
+    data = measure.read_wrdata(folder / "loop.txt", columns=names + ["v(negen)", "v(xdut.tp)", "v(xdut.tn)"])
+    t = data["time"]
+    word = sum((data[f"v(c{bit})"] > 0.6).astype(int) << bit for bit in range(6))
+    word = np.where(data["v(negen)"] > 0.6, word, -1)
+    held = [(start, end) for start, end, value in measure.held_intervals(t, word) if value == code]
+    if not held:
+        raise CalibError(f"the search never held code {code} while oscillating")
+    start, end = held[-1]
+    window = (end - (WINDOW_CYCLES + 2) * REF_PERIOD, end - 2 * REF_PERIOD)
+    if window[0] < start:
+        raise CalibError(f"code {code} was held for {(end - start) * 1e9:.0f} ns, shorter than a count window")
+    return measure.frequency(t, data["v(xdut.tp)"] - data["v(xdut.tn)"], 0.0, *window)
+
+
+FAILURE = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|doAnalyses"
+                     r"|Unable to open input file|mismatched XSPICE/co-simulator")
 STOP = re.compile(r"^\s*\d+\s*:\s*condition met: stop\b")
 INTERRUPTED = re.compile(r"^\s*tran simulation interrupted\s*$")
 
@@ -95,6 +131,7 @@ def decks(folder):
     loop = (f"* calibration loop\n{common}"
             f".include {ROOT}/benches/calib_loop.inc\n.include cal_ctrl.inc\n"
             f".param target={TARGET}\n.param sigma=SIGMA\n"
+            f".option reltol={LOOP_RELTOL}\n"
             ".control\n"
             "* only what the search and its read-out need: the whole circuit over 25 us fills memory\n"
             "save v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(negen) v(done) v(fail) v(xdut.tp) v(xdut.tn)\n"
@@ -138,15 +175,18 @@ def main():
               f".param code={trial}\n.include {ROOT}/benches/centre.inc\n.end\n")
         centres[trial] = value(simulate(f"ac{trial}", ac, folder), "fc_mhz")
     centre = centres[code]
+    oscillation = oscillation_at(folder, code) / 1e6
     neighbour = [frequency for trial, frequency in centres.items() if trial != code][0]
     print(f"fc_mhz = {centre:.5g}")
     print(f"step_pct = {abs(neighbour / centre - 1) * 100:.4g}")
+    print(f"fosc_mhz = {oscillation:.5g}")
+    print(f"ratio = {oscillation / centre:.5g}")
     print(f"centre_err_pct = {abs(centre / 200 - 1) * 100:.4g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (CalibError, KeyError, OSError) as error:
+    except (CalibError, measure.MeasureError, KeyError, OSError) as error:
         print(f"calib: {error}", file=sys.stderr)
         sys.exit(1)

@@ -11,5 +11,6 @@ let fc_mhz = fc / 1e6
 let q = fc / (f2 - f1)
 let gain_db = 20 * log10(gpk)
 print fc_mhz q gain_db
+set fc_centre = $&fc
 destroy all
 .endc

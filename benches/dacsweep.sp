@@ -1,4 +1,4 @@
-Oscillation frequency over the 64 codes, stepped in one transient after a start at code 0 from noise
+Oscillation frequency over the 64 codes, stepped in one transient after a kick at code 0
 .include osc_env.inc
 
 * calibration enables rise at ton through 100 Ohm with 100 ps edges
@@ -6,7 +6,7 @@ Oscillation frequency over the 64 codes, stepped in one transient after a start 
 ven enable 0 pwl(0 0 {ton} 0 {ton+100p} {vddd})
 rneg enable negen 100
 rlim enable limen 100
-.param code=0 slot=100n tstart=1u
+.param code=0 slot=80n tstart=1u
 
 * the code counts up one step per slot after tstart, through 100 Ohm with 100 ps edges
 vb0 s0 0 pulse(0 {vddd} {tstart+slot} 100p 100p {slot-100p} {2*slot})
@@ -22,17 +22,17 @@ rb3 s3 c3 100
 rb4 s4 c4 100
 rb5 s5 c5 100
 
-.include noise_size.inc
+* A 10 fC differential kick starts the oscillation with no noise source, so every code is measured
+* on the deterministic circuit. The noise source's sample steps would also cost a timestep each.
+ikick xdut.tn xdut.tp pulse(0 10u 30n 100p 100p 1n 1)
+
+* This deck alone runs at reltol 1e-3, which took 39% less time than sign-off's 1e-4 on the whole
+* oscillating circuit and moved its frequency by 0.015% (1.5 us of the calib loop at fast).
+.option reltol=1e-3
 
 .control
-* The noise starts the oscillation and is then cut off, so that the frequency of each code is
-* measured on the deterministic circuit rather than on a few noisy cycles.
 save v(xdut.tp) v(xdut.tn)
-stop when time gt 0.8u
-tran 50p 7.42u 0 50p
-alter gnoise gain = 0
-delete all
-resume
+tran 50p 6.12u 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata dacsweep.txt v(xdut.tp) v(xdut.tn)

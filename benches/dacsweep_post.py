@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 TSTART = 1e-6
-SLOT = 100e-9
+SLOT = 80e-9
 
 
 def per_code(t, tank):

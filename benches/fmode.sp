@@ -3,7 +3,124 @@ Filter mode at the trimmed code: centre, Q, gain, ring-down, and the core's DC p
 .include trim.inc
 .include centre.inc
 
+* Inner core nets, read under both names: xcore.xlp.n1 in the schematic, xcore.xlp_n1 in the
+* extracted core. The name that does not exist becomes a spare node held at 0 V by its 1 Tohm.
+es_npa s_npa 0 xdut.xcore.xlp.n1 0 1
+es_np s_np s_npa xdut.xcore.xlp_n1 0 1
+rs_npa xdut.xcore.xlp.n1 0 1e12
+rs_npb xdut.xcore.xlp_n1 0 1e12
+es_nna s_nna 0 xdut.xcore.xln.n1 0 1
+es_nn s_nn s_nna xdut.xcore.xln_n1 0 1
+rs_nna xdut.xcore.xln.n1 0 1e12
+rs_nnb xdut.xcore.xln_n1 0 1e12
+es_dpa s_dpa 0 xdut.xcore.xlp.dj1 0 1
+es_dp s_dp s_dpa xdut.xcore.xlp_dj1 0 1
+rs_dpa xdut.xcore.xlp.dj1 0 1e12
+rs_dpb xdut.xcore.xlp_dj1 0 1e12
+es_dna s_dna 0 xdut.xcore.xln.dj1 0 1
+es_dn s_dn s_dna xdut.xcore.xln_dj1 0 1
+rs_dna xdut.xcore.xln.dj1 0 1e12
+rs_dnb xdut.xcore.xln_dj1 0 1e12
+es_taa s_taa 0 xdut.xcore.xneg.ta 0 1
+es_ta s_ta s_taa xdut.xcore.xneg_ta 0 1
+rs_taa xdut.xcore.xneg.ta 0 1e12
+rs_tab xdut.xcore.xneg_ta 0 1e12
+es_tba s_tba 0 xdut.xcore.xneg.tb 0 1
+es_tb s_tb s_tba xdut.xcore.xneg_tb 0 1
+rs_tba xdut.xcore.xneg.tb 0 1e12
+rs_tbb xdut.xcore.xneg_tb 0 1e12
+es_paa s_paa 0 xdut.xcore.xneg.pa 0 1
+es_pa s_pa s_paa xdut.xcore.xneg_pa 0 1
+rs_paa xdut.xcore.xneg.pa 0 1e12
+rs_pab xdut.xcore.xneg_pa 0 1e12
+es_pba s_pba 0 xdut.xcore.xneg.pb 0 1
+es_pb s_pb s_pba xdut.xcore.xneg_pb 0 1
+rs_pba xdut.xcore.xneg.pb 0 1e12
+rs_pbb xdut.xcore.xneg_pb 0 1e12
+
+* Replicas of the probed core devices, sources and bulks at 0 V. Keep their sizes equal to the
+* schematics' when a core device is resized.
+xr_m1p r_m1p_d r_m1p_g 0 0 sg13_lv_nmos w=20u l=0.5u ng=4 m=1
+vr_m1p_d r_m1p_d 0 0
+vr_m1p_g r_m1p_g 0 0
+xr_m1n r_m1n_d r_m1n_g 0 0 sg13_lv_nmos w=20u l=0.5u ng=4 m=1
+vr_m1n_d r_m1n_d 0 0
+vr_m1n_g r_m1n_g 0 0
+xr_m2p r_m2p_d r_m2p_g 0 r_m2p_b sg13_lv_pmos w=20u l=0.3u ng=4 m=1
+vr_m2p_d r_m2p_d 0 0
+vr_m2p_g r_m2p_g 0 0
+vr_m2p_b r_m2p_b 0 0
+xr_m2n r_m2n_d r_m2n_g 0 r_m2n_b sg13_lv_pmos w=20u l=0.3u ng=4 m=1
+vr_m2n_d r_m2n_d 0 0
+vr_m2n_g r_m2n_g 0 0
+vr_m2n_b r_m2n_b 0 0
+xr_j1p r_j1p_d r_j1_g 0 0 sg13_lv_nmos w=9u l=1u ng=3 m=1
+vr_j1p_d r_j1p_d 0 0
+xr_j1n r_j1n_d r_j1_g 0 0 sg13_lv_nmos w=9u l=1u ng=3 m=1
+vr_j1n_d r_j1n_d 0 0
+vr_j1_g r_j1_g 0 0
+xr_j1cp r_j1cp_d r_j1cp_g 0 r_j1cp_b sg13_lv_nmos w=9u l=0.5u ng=3 m=1
+vr_j1cp_d r_j1cp_d 0 0
+vr_j1cp_g r_j1cp_g 0 0
+vr_j1cp_b r_j1cp_b 0 0
+xr_j1cn r_j1cn_d r_j1cn_g 0 r_j1cn_b sg13_lv_nmos w=9u l=0.5u ng=3 m=1
+vr_j1cn_d r_j1cn_d 0 0
+vr_j1cn_g r_j1cn_g 0 0
+vr_j1cn_b r_j1cn_b 0 0
+xr_cc r_cc 0 cap_cmim w=4u l=4u m=1
+vr_cc r_cc 0 0
+xr_j2p r_j2p_d r_j2_g 0 0 sg13_lv_pmos w=30u l=1u ng=5 m=1
+vr_j2p_d r_j2p_d 0 0
+xr_j2n r_j2n_d r_j2_g 0 0 sg13_lv_pmos w=30u l=1u ng=5 m=1
+vr_j2n_d r_j2n_d 0 0
+vr_j2_g r_j2_g 0 0
+xr_ta r_ta_d r_j1_g 0 0 sg13_lv_nmos w=18u l=1u ng=6 m=1
+vr_ta_d r_ta_d 0 0
+xr_tb r_tb_d r_j1_g 0 0 sg13_lv_nmos w=18u l=1u ng=6 m=1
+vr_tb_d r_tb_d 0 0
+xr_pa r_pa_d r_j2_g 0 0 sg13_lv_pmos w=18u l=1u ng=3 m=1
+vr_pa_d r_pa_d 0 0
+xr_pb r_pb_d r_j2_g 0 0 sg13_lv_pmos w=18u l=1u ng=3 m=1
+vr_pb_d r_pb_d 0 0
+
 .control
+* Loss at n1 at the trim code. The ratio of the oscillation to the filter centre moves by about
+* 1/(2 Q Qs), so Qs = w C1 / g(n1) is printed. g(n1) is the output conductance of the J1 cascode
+* and M2's drain conductance, read from the replicas of xlp.
+* C1 is taken as the cmim replica, M1's cgg from its replica and the n1 wiring. The wiring is the
+* xlp_n1 total of the extracted core (34.8 fF, from signoff/core.toml at d325881) and is added
+* only when the extracted node xlp_n1 exists, which it shows by holding the n1 voltage.
+op
+let vtp = v(xdut.tp)
+let vnp = v(s_np)
+let vdp = v(s_dp)
+let va = v(vdda)
+set c1_wire = 0
+if v(xdut.xcore.xlp_n1) gt 0.01
+  set c1_wire = 34.8e-15
+end
+alter @vr_m1p_d[dc] = vtp
+alter @vr_m1p_g[dc] = vnp
+alter @vr_m2p_d[dc] = vnp - vtp
+alter @vr_m2p_g[dc] = v(xdut.vbp) - vtp
+alter @vr_m2p_b[dc] = va - vtp
+alter @vr_j1p_d[dc] = vdp
+alter @vr_j1_g[dc] = v(xdut.j1)
+alter @vr_j1cp_d[dc] = vnp - vdp
+alter @vr_j1cp_g[dc] = v(xdut.j1c) - vdp
+alter @vr_j1cp_b[dc] = -vdp
+op
+let gds_j1 = @n.xr_j1p.nsg13_lv_nmos[gds]
+let gds_j1c = @n.xr_j1cp.nsg13_lv_nmos[gds]
+let gm_j1c = @n.xr_j1cp.nsg13_lv_nmos[gm]
+let gn1 = gds_j1c * gds_j1 / (gm_j1c + gds_j1c + gds_j1) + @n.xr_m2p.nsg13_lv_pmos[gds]
+let c1 = @c.xr_cc.c1[capacitance] + @n.xr_m1p.nsg13_lv_nmos[cgg] + $c1_wire
+let gn1_us = 1e6 * gn1
+let qs = 2 * pi * $fc_centre * c1 / gn1
+let c1_ff = 1e15 * c1
+print gn1_us c1_ff qs
+destroy all
+
 * ring-down after a differential kick, then after a common-mode kick
 alterparam kick=0.1
 reset
@@ -33,8 +150,11 @@ alterparam kickcm=0
 
 * M1's current in filter mode and in calibration, the headroom of the inductor stacks, and the current
 * left in the neg_gm tails and PMOS sources in filter mode, at three codes.
+* J1 sits under its cascode at the drain voltage of MD1, so J1C stands for it in the headroom.
 * The neg_gm tails and cascodes are left out of the headroom: they run near the edge of saturation
 * by design, at the drain voltages of their references, so m1_shift_pct is their figure.
+* Each device is read through a replica of its size set to its terminal voltages, because the
+* extracted core has no device names to probe.
 set shift_worst = 0
 set margin_worst = 1
 set tail_worst = 0
@@ -43,42 +163,84 @@ foreach trial 0 32 63
   alterparam cal = 0
   reset
   op
-  let ifilt = @n.xdut.xcore.xlp.xm1.nsg13_lv_nmos[ids]
+  let vtp = v(xdut.tp)
+  let vtn = v(xdut.tn)
+  let vnp = v(s_np)
+  let vnn = v(s_nn)
+  let vdp = v(s_dp)
+  let vdn = v(s_dn)
+  let vj1 = v(xdut.j1)
+  let vj1c = v(xdut.j1c)
+  let vj2 = v(xdut.j2)
+  let vbp = v(xdut.vbp)
+  let va = v(vdda)
+  let vta = v(s_ta)
+  let vtb = v(s_tb)
+  let vpa = v(s_pa)
+  let vpb = v(s_pb)
+  alter @vr_m1p_d[dc] = vtp
+  alter @vr_m1p_g[dc] = vnp
+  alter @vr_m1n_d[dc] = vtn
+  alter @vr_m1n_g[dc] = vnn
+  alter @vr_m2p_d[dc] = vnp - vtp
+  alter @vr_m2p_g[dc] = vbp - vtp
+  alter @vr_m2p_b[dc] = va - vtp
+  alter @vr_m2n_d[dc] = vnn - vtn
+  alter @vr_m2n_g[dc] = vbp - vtn
+  alter @vr_m2n_b[dc] = va - vtn
+  alter @vr_j1p_d[dc] = vdp
+  alter @vr_j1n_d[dc] = vdn
+  alter @vr_j1_g[dc] = vj1
+  alter @vr_j1cp_d[dc] = vnp - vdp
+  alter @vr_j1cp_g[dc] = vj1c - vdp
+  alter @vr_j1cp_b[dc] = -vdp
+  alter @vr_j1cn_d[dc] = vnn - vdn
+  alter @vr_j1cn_g[dc] = vj1c - vdn
+  alter @vr_j1cn_b[dc] = -vdn
+  alter @vr_j2p_d[dc] = vtp - va
+  alter @vr_j2n_d[dc] = vtn - va
+  alter @vr_j2_g[dc] = vj2 - va
+  alter @vr_ta_d[dc] = vta
+  alter @vr_tb_d[dc] = vtb
+  alter @vr_pa_d[dc] = vpa - va
+  alter @vr_pb_d[dc] = vpb - va
+  op
+  let ifilt = @n.xr_m1p.nsg13_lv_nmos[ids]
   set ifilt_value = $&ifilt
-  let margin = @n.xdut.xcore.xlp.xm1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xlp.xm1.nsg13_lv_nmos[vdss]
+  let margin = @n.xr_m1p.nsg13_lv_nmos[vds] - @n.xr_m1p.nsg13_lv_nmos[vdss]
   if margin lt $margin_worst
     set margin_worst = $&margin
   end
-  let tail = abs(@n.xdut.xcore.xneg.xta.nsg13_lv_nmos[ids]) + abs(@n.xdut.xcore.xneg.xtb.nsg13_lv_nmos[ids])
-  let tail = tail + abs(@n.xdut.xcore.xneg.xpa.nsg13_lv_pmos[ids]) + abs(@n.xdut.xcore.xneg.xpb.nsg13_lv_pmos[ids])
+  let tail = abs(@n.xr_ta.nsg13_lv_nmos[ids]) + abs(@n.xr_tb.nsg13_lv_nmos[ids])
+  let tail = tail + abs(@n.xr_pa.nsg13_lv_pmos[ids]) + abs(@n.xr_pb.nsg13_lv_pmos[ids])
   if tail gt $tail_worst
     set tail_worst = $&tail
   end
-  let margin = @n.xdut.xcore.xlp.xm2.nsg13_lv_pmos[vds] - @n.xdut.xcore.xlp.xm2.nsg13_lv_pmos[vdss]
+  let margin = @n.xr_m2p.nsg13_lv_pmos[vds] - @n.xr_m2p.nsg13_lv_pmos[vdss]
   if margin lt $margin_worst
     set margin_worst = $&margin
   end
-  let margin = @n.xdut.xcore.xlp.xj1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xlp.xj1.nsg13_lv_nmos[vdss]
+  let margin = @n.xr_j1cp.nsg13_lv_nmos[vds] - @n.xr_j1cp.nsg13_lv_nmos[vdss]
   if margin lt $margin_worst
     set margin_worst = $&margin
   end
-  let margin = @n.xdut.xcore.xlp.xj2.nsg13_lv_pmos[vds] - @n.xdut.xcore.xlp.xj2.nsg13_lv_pmos[vdss]
+  let margin = @n.xr_j2p.nsg13_lv_pmos[vds] - @n.xr_j2p.nsg13_lv_pmos[vdss]
   if margin lt $margin_worst
     set margin_worst = $&margin
   end
-  let margin = @n.xdut.xcore.xln.xm1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xln.xm1.nsg13_lv_nmos[vdss]
+  let margin = @n.xr_m1n.nsg13_lv_nmos[vds] - @n.xr_m1n.nsg13_lv_nmos[vdss]
   if margin lt $margin_worst
     set margin_worst = $&margin
   end
-  let margin = @n.xdut.xcore.xln.xm2.nsg13_lv_pmos[vds] - @n.xdut.xcore.xln.xm2.nsg13_lv_pmos[vdss]
+  let margin = @n.xr_m2n.nsg13_lv_pmos[vds] - @n.xr_m2n.nsg13_lv_pmos[vdss]
   if margin lt $margin_worst
     set margin_worst = $&margin
   end
-  let margin = @n.xdut.xcore.xln.xj1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xln.xj1.nsg13_lv_nmos[vdss]
+  let margin = @n.xr_j1cn.nsg13_lv_nmos[vds] - @n.xr_j1cn.nsg13_lv_nmos[vdss]
   if margin lt $margin_worst
     set margin_worst = $&margin
   end
-  let margin = @n.xdut.xcore.xln.xj2.nsg13_lv_pmos[vds] - @n.xdut.xcore.xln.xj2.nsg13_lv_pmos[vdss]
+  let margin = @n.xr_j2n.nsg13_lv_pmos[vds] - @n.xr_j2n.nsg13_lv_pmos[vdss]
   if margin lt $margin_worst
     set margin_worst = $&margin
   end
@@ -86,7 +248,12 @@ foreach trial 0 32 63
   alterparam cal = 1
   reset
   op
-  let ical = @n.xdut.xcore.xlp.xm1.nsg13_lv_nmos[ids]
+  let vtp = v(xdut.tp)
+  let vnp = v(s_np)
+  alter @vr_m1p_d[dc] = vtp
+  alter @vr_m1p_g[dc] = vnp
+  op
+  let ical = @n.xr_m1p.nsg13_lv_nmos[ids]
   let shift = 100 * abs(ical / $ifilt_value - 1)
   if shift gt $shift_worst
     set shift_worst = $&shift

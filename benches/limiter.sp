@@ -1,4 +1,4 @@
-Limiter: 10 mV tank signal at 120, 200 and 400 MHz, start-up after en, supply current, input capacitance
+Limiter: 10 mV tank signal at 120, 200 and 400 MHz, start-up after en, supply current, input admittance against its dummy
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param freq=400e6 amp=10m ctank=1.2p rtank=4k ten=20n enac=0
@@ -31,6 +31,11 @@ xac inac enac outac vddac 0 limiter
 xloadac clkac outac vddd 0 sg13g2_buf_1
 cwireac outac 0 5f
 
+* the input-side dummy that loads the other tank node, on its own supply
+vddacd vddacd 0 {vdd}
+vinacd inacd 0 dc 0.65 ac 1
+xacd inacd enac vddacd 0 limiter_input
+
 .control
 * results live in the constant plot, ahead of every analysis
 let tstop = 200n
@@ -46,6 +51,9 @@ let k = 0
 let run = 0
 let enlevel = 0
 let cin = vector(2)
+let cdummy = vector(2)
+let gin = vector(2)
+let gdummy = vector(2)
 
 foreach f 120e6 200e6 400e6
   alterparam freq = $f
@@ -158,6 +166,9 @@ foreach e 0 1
   reset
   ac lin 1 200e6 200e6
   let cin[k] = imag(-i(vinac))/(2*pi*200e6)*1e15
+  let cdummy[k] = imag(-i(vinacd))/(2*pi*200e6)*1e15
+  let gin[k] = real(-i(vinac))*1e6
+  let gdummy[k] = real(-i(vinacd))*1e6
   let k = k + 1
 end
 
@@ -166,6 +177,10 @@ let swing_min_pct = swing_worst
 let i_on_ua = ion_worst
 let cin_off_ff = cin[0]
 let cin_on_ff = cin[1]
+let cin_dummy_on_ff = cdummy[1]
+let cin_dummy_off_ff = cdummy[0]
+let dummy_c_err_ff = max(abs(cdummy[0] - cin[0]), abs(cdummy[1] - cin[1]))
+let dummy_g_err_us = max(abs(gdummy[0] - gin[0]), abs(gdummy[1] - gin[1]))
 echo "duty_120 = $&duty_120"
 echo "duty_400 = $&duty_400"
 echo "swing_min_pct = $&swing_min_pct"
@@ -174,5 +189,9 @@ echo "i_on_ua = $&i_on_ua"
 echo "i_off_na = $&i_off_na"
 echo "cin_on_ff = $&cin_on_ff"
 echo "cin_off_ff = $&cin_off_ff"
+echo "cin_dummy_on_ff = $&cin_dummy_on_ff"
+echo "cin_dummy_off_ff = $&cin_dummy_off_ff"
+echo "dummy_c_err_ff = $&dummy_c_err_ff"
+echo "dummy_g_err_us = $&dummy_g_err_us"
 .endc
 .end

@@ -104,6 +104,23 @@ def frequency(t, v, level, t_from, t_to):
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
+def held_intervals(t, word):
+    """(start, end, value) of every stretch over which an integer record keeps one value.
+
+    A stretch runs from its first sample to the first sample of the next, or to the record's end.
+    """
+    t = np.asarray(t, dtype=float)
+    word = np.asarray(word)
+    if t.ndim != 1 or t.shape != word.shape or len(t) < 2:
+        raise MeasureError("time and word must be equal 1-D records of at least 2 samples")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    changes = np.nonzero(word[1:] != word[:-1])[0] + 1
+    starts = np.concatenate(([0], changes))
+    ends = np.concatenate((changes, [len(t) - 1]))
+    return [(float(t[a]), float(t[b]), int(word[a])) for a, b in zip(starts, ends)]
+
+
 def largest_step(values):
     """Largest relative step between neighbours in percent, and the index of its lower entry.
 
@@ -193,6 +210,12 @@ def envelope_ripple(t, v, t_from, t_to):
 
     Cycles run between rising crossings of the window's time-weighted mean.
     """
+    amplitudes, _ = cycle_amplitudes(t, v, t_from, t_to)
+    return amplitudes, float((amplitudes.max() - amplitudes.min()) / amplitudes.mean() * 100)
+
+
+def cycle_amplitudes(t, v, t_from, t_to):
+    """Peak-to-peak amplitude of each cycle in the window, and the middle time of each cycle."""
     t, v = _waveform(t, v)
     t, v = _window(t, v, t_from, t_to)
     mean = np.sum((v[1:] + v[:-1]) / 2 * np.diff(t)) / (t[-1] - t[0])
@@ -206,8 +229,7 @@ def envelope_ripple(t, v, t_from, t_to):
         top = inside[np.argmax(v[inside])]
         bottom = inside[np.argmin(v[inside])]
         amplitudes.append(_refined_peak(t, v, top, True) - _refined_peak(t, v, bottom, False))
-    amplitudes = np.array(amplitudes)
-    return amplitudes, float((amplitudes.max() - amplitudes.min()) / amplitudes.mean() * 100)
+    return np.array(amplitudes), (rising[:-1] + rising[1:]) / 2
 
 
 def _resample(t, v, times):

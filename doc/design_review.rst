@@ -103,8 +103,10 @@ names the run that covers it. Runs are the project's own benches under ``signoff
      - Counting can start before the oscillation settles after a code step, and a wrong kept code
        raises no fail.
      - risks main rows
-     - cal_ctrl waits SETTLE_CYCLES (40 reference cycles, the start-up limit of 1 us) after every
-       code change, and fails when the kept count is more than one step from the target.
+     - cal_ctrl waits SETTLE_CYCLES after every code change, and fails when the kept count is more
+       than one step from the target. The wait is 4 reference cycles (100 ns, counting opens one
+       cycle later) from the settle bench, where the frequency is within 0.05 % of its final value
+       43 to 124 ns after a step of 1 or 16 codes (tt and slow_cold, schematic).
      - the project's row ``search_fail``: calib prints cal_ctrl's ``fail`` at four corners and still
        measures the centre at the code left, so the main rows judge it too.
    * - S4
@@ -120,3 +122,86 @@ names the run that covers it. Runs are the project's own benches under ``signoff
      - The bias bench compares with the working point of a separate operating-point run and prints
        no figure when the ramped reference does not reach it.
      - bias at four corners.
+   * - R9
+     - At one code the oscillation moved 1.66 times (code 0) to 1.90 times (code 63) from slow to
+       fast, so 250 MHz at slow and 400 MHz at fast could not both be met.
+     - blocks
+     - The spread run separated the factors: supply 1.24 and process 1.18 at code 63, temperature
+       1.07 (``doc/spread.md``). The converter's mirrors are cascoded so the exponent's current no
+       longer follows the drain voltage of its unit, and the spread is 1.40 at code 0 and 1.46 at
+       code 63 on the spread bench (schematic of e2e40f3).
+     - ``make spread``; dacsweep at four corners and eight seeds (dac_low, dac_high, osc_ceiling).
+       In the CI run of e79fd9a (extracted core) the range is 98.5 to 260.7 MHz at slow and 133.9 to
+       372.4 MHz at fast, and every DAC row is met at the four corners.
+   * - R10
+     - The oscillation-to-filter ratio was 0.966 at tt and about 0.94 at slow, so one target put the
+       search 3.05% high there. M1's current moved 2.1 to 2.8% between the modes at the slow
+       corners.
+     - blocks
+     - n1 is cascoded (J1C), so g(n1) and its spread fall. On the schematic of e2e40f3 the ratio
+       is 0.982, 0.980 and 0.956 at codes 0, 32 and 63 at tt and 0.980, 0.964 and 0.944 at slow,
+       still 1.6% apart at most.
+     - calib prints ``ratio`` beside ``centre_err_pct`` at every corner; fmode prints
+       ``m1_shift_pct``. In the CI run of e79fd9a (extracted core) the ratio is 0.981, 0.959, 0.982
+       and 0.977 at tt, slow, fast and slow_cold, and main reads 3.0% at slow, at its limit; the
+       ratio's spread stays open in signoff/pending.
+   * - R11
+     - With the tank noise on, the envelope varies 22 to 30%, so amp_stable measured noise.
+     - risks amp_stable
+     - startup cuts the noise once the oscillation has grown and judges ``amp_ripple_pct`` on the
+       quiet continuation; ``amp_ripple_noise_pct`` is the noise-on figure; a third run steps the
+       code from 31 to 32 without noise and prints ``step_overshoot_pct`` and ``step_settle_ns``.
+     - startup at every corner.
+   * - R12
+     - The regulated swing fell to 4.1 mV at slow_cold.
+     - risks cal_swing_low
+     - The detector's reference is a replica follower at a third of the detector's current
+       density, so it follows the detector's temperature law. The swing is flat over the codes
+       but still under 5 mV at slow_cold (``doc/failures/amp_reg_swing_slow_cold.rst``).
+     - dacsweep's swing rows at four corners and eight seeds.
+   * - R13
+     - On five benches the operating point fell back to a transient one.
+     - risks every AC row
+     - In filter mode seven nodes of amp_reg were held only by leakage. Small switches now hold
+       them, and 110 of 112 design operating points (7 codes, 2 modes, 2 input environments,
+       4 corners) converge without the fallback (``doc/failures/amp_reg_filter_mode_float.rst``).
+     - the logs of every bench; the two remaining cases at slow_cold are listed in the README.
+   * - R14
+     - The whole CI took about 100 minutes, calib at fast 94.
+     - blocks
+     - cal_ctrl's waits come from the settle bench (32 and 4 reference cycles, not 48 and 40), the
+       dummy limiter is its input side alone, the loop and sweep decks run at reltol 1e-3, and
+       dacsweep starts from a kick and steps every 80 ns (``doc/failures/calib_sim_time.rst``).
+     - the bench-time table in ``doc/bench_times.md`` from the final CI run.
+   * - R15
+     - The loss at n1 lifts the filter-mode peak above zero susceptance by about 1/(2 Q Qs), so the
+       ratio follows Q over the corners.
+     - blocks
+     - J1 is cascoded by J1C: g(n1) is 8.4 uS at tt and 10.5 uS at slow, Qs 15.0 and 12.9 (fmode,
+       schematic of e2e40f3), short of the 6 uS aimed at.
+     - fmode prints ``qs`` at the trim code.
+   * - R16
+     - The preamplifier's gain fell from 9.5 at 93 MHz to 2.9 at 410 MHz, so the swing followed
+       the code.
+     - risks the ratio budget
+     - The preamplifier has 160 uA tails in calibration and 5 kOhm loads: gain 15.5 at 93 MHz and
+       12.9 at 450 MHz (AC, tt). The frequency moves by -0.10% per mV of swing at code 32 (tt).
+     - dacsweep's swing rows; calib's ratio.
+   * - R17
+     - With the passives alone moving the frequency 1.40 times, the span must be at least 2.5.
+     - risks dac_low at fast
+     - The span is 2.65 to 2.77 at the four corners on the spread bench (schematic of e2e40f3).
+     - dacsweep at four corners and eight seeds.
+   * - R18
+     - A 15 uA pair at 85 C gives too little gm for 260 MHz.
+     - risks dac_high, startup_high
+     - The pair's tails are three DAC units, so they scale with the code; the start-up margin at
+       code 0 at slow is 1.37 on a design deck (two units gave 0.99, and the kicked oscillation
+       died away, ``doc/failures/neg_gm_two_unit_tails.rst``).
+     - not covered in CI: the margin print read devices by name and failed on the extracted core
+       (``doc/failures/startup_margin_probe.rst``).
+   * - R19
+     - The first plan's simulation budget of 7 minutes a corner was ten times too low.
+     - blocks
+     - Every bench is timed from its measured cost.
+     - ``doc/bench_times.md``.

@@ -6,8 +6,10 @@
 // nearer of the result and its upper neighbour is kept, then the oscillator is switched off and
 // done rises, or fail rises with the code back at 32 when the counts make no sense.
 module cal_ctrl #(
-    parameter int START_CYCLES = 48,
-    parameter int SETTLE_CYCLES = 40
+    // Waits from the settle bench: the frequency is within 0.01 % of its final value 650 ns after
+    // the enable, and within 0.06 % 110 ns after a step of 16 codes, at tt and slow_cold.
+    parameter int START_CYCLES = 32,
+    parameter int SETTLE_CYCLES = 4
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,

@@ -15,14 +15,15 @@ xinven enb neg_en vddd vss sg13g2_inv_1
 xbufle len lim_en vddd vss sg13g2_buf_1
 xbufck osc_clk lim_out vddd vss sg13g2_buf_1
 
-* bias and core
+* bias, DAC converter and core
 xbias nbias pbias vdda vss bias_ref
-xcore tp tn b5 b4 b3 b2 b1 b0 deg en enb pbias vdda vss core
+xconv b5 b4 b3 b2 b1 b0 pbias j1 j1c j2 j2c vbp b5n b4n b3n b2n b1n b0n pu sx vdda vss dac_conv
+xcore tp tn b5 b4 b3 b2 b1 b0 b5n b4n b3n b2n b1n b0n pu sx j1 j1c j2 j2c vbp deg en enb vdda vss core
 xreg tp tn en enb deg nbias vdda vss amp_reg
 
-* tank capacitors: 25u x 25u cmim, 0.94 pF a side
-xctp tp vss cap_cmim w=25u l=25u m=1
-xctn tn vss cap_cmim w=25u l=25u m=1
+* tank capacitors: 24.3u x 24.3u cmim, 0.89 pF a side, with the core's 61 fF of extracted wiring
+xctp tp vss cap_cmim w=24.3u l=24.3u m=1
+xctn tn vss cap_cmim w=24.3u l=24.3u m=1
 
 * input network: 2 pF coupling, 12 kOhm damping, transmission gate open in calibration
 xcinp inp ip1 cap_cmim w=36.5u l=36.5u m=1
@@ -34,9 +35,10 @@ xswpp ip2 en tp vdda sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 xswnn in2 enb tn vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 xswpn in2 en tn vdda sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 
-* limiter on tp, dummy on tn so that both tank nodes carry the same load
+* limiter on tp; on tn its input side alone, so both tank nodes carry the same load while only
+* one chain makes rail-to-rail edges
 xlim tp len lim_out vdda vss limiter
-xlimd tn len lim_dummy vdda vss limiter
+xlimd tn len vdda vss limiter_input
 
 * output followers
 xsfp tp outp nbias vdda vss sf_out

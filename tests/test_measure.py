@@ -137,6 +137,22 @@ class LargestStepTest(unittest.TestCase):
                 measure.largest_step(values)
 
 
+class HeldIntervalsTest(unittest.TestCase):
+    def test_code_record(self):
+        t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
+        word = np.array([32, 32, 48, 48, 48, 40, 40])
+        self.assertEqual(measure.held_intervals(t, word), [(0.0, 2.0, 32), (2.0, 5.0, 48), (5.0, 6.0, 40)])
+        self.assertEqual(measure.held_intervals(t, word[::-1]), [(0.0, 2.0, 40), (2.0, 5.0, 48), (5.0, 6.0, 32)])
+
+    def test_one_value(self):
+        self.assertEqual(measure.held_intervals([0.0, 0.5, 2.0], [7, 7, 7]), [(0.0, 2.0, 7)])
+
+    def test_bad_records(self):
+        for t, word in (([0.0], [1]), ([0.0, 1.0], [1]), ([0.0, 0.0, 1.0], [1, 1, 2]), ([1.0, 0.5], [1, 2])):
+            with self.assertRaises(MeasureError):
+                measure.held_intervals(t, word)
+
+
 class TimeToFullSwingTest(unittest.TestCase):
     period = 4e-9
     enable = 100e-9

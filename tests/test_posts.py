@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import calib  # noqa: E402
 import dacsweep_post  # noqa: E402
 import measure  # noqa: E402
+import settle_post  # noqa: E402
 import startup_post  # noqa: E402
 
 
@@ -59,15 +60,35 @@ def start(enable_at=50e-9, swing_at=300e-9, period=5e-9, stop=1.6e-6, envelope=l
 
 class StartupTest(unittest.TestCase):
     def test_known_start(self):
-        delay, ripple, amplitude = startup_post.figures(start())
+        delay, ripple, noisy, amplitude = startup_post.figures(start())
         self.assertAlmostEqual(delay, 250e-9, delta=6e-9)
         self.assertLess(ripple, 0.5)
+        self.assertLess(noisy, 0.5)
         self.assertAlmostEqual(amplitude, 0.02, delta=2e-4)
 
     def test_ripple_seen(self):
         wobble = start(envelope=lambda t: 0.04 * (1 + 0.05 * np.sin(2 * np.pi * t / 100e-9)))
-        _, ripple, _ = startup_post.figures(wobble)
+        _, ripple, noisy, _ = startup_post.figures(wobble)
         self.assertAlmostEqual(ripple, 10.0, delta=1.0)
+        self.assertAlmostEqual(noisy, 10.0, delta=1.0)
+
+    def test_step_response(self):
+        # a 20 % dip at the step that decays with 30 ns: 20 % excursion, 69 ns to the 2 % band
+        def envelope(t):
+            late = t > startup_post.STEP
+            return 0.04 * (1 - 0.2 * late * np.exp(-np.clip(t - startup_post.STEP, 0, None) / 30e-9))
+        data = start(envelope=envelope, stop=startup_post.STEP_END + 5e-9)
+        tank = data["v(xdut.tp)"] - data["v(xdut.tn)"]
+        overshoot, settle, final = startup_post.step_response(data["time"], tank)
+        self.assertAlmostEqual(overshoot, 20.0, delta=2.5)
+        self.assertAlmostEqual(settle, 30e-9 * np.log(10), delta=6e-9)
+        self.assertAlmostEqual(final, 0.02, delta=2e-4)
+
+    def test_step_unsettled_fails(self):
+        data = start(envelope=lambda t: 0.04 * (1 + 0.1 * (t > startup_post.STEP_END - 50e-9)),
+                     stop=startup_post.STEP_END + 5e-9)
+        with self.assertRaises(measure.MeasureError):
+            startup_post.step_response(data["time"], data["v(xdut.tp)"] - data["v(xdut.tn)"])
 
     def test_enable_must_rise_once(self):
         data = start()
@@ -95,6 +116,33 @@ class CalibLogTest(unittest.TestCase):
             calib.value("fc_mhz = failed\n", "fc_mhz")
 
 
+class SettleTest(unittest.TestCase):
+    @staticmethod
+    def rising(f_from, f_to, tau, stop=1.8e-6):
+        """Rising crossings of an oscillation that steps from f_from to f_to at TSTEP with time constant tau."""
+        t = np.arange(0.0, stop, 5e-12)
+        f = np.where(t < settle_post.TSTEP, f_from, f_to + (f_from - f_to) * np.exp(-(t - settle_post.TSTEP) / tau))
+        phase = np.cumsum(f) * 5e-12
+        return np.interp(np.arange(1, int(phase[-1])), phase, t)
+
+    def test_known_time_constant(self):
+        # an error of 2 % decays to 0.05 % after tau * ln(40)
+        for f_from, f_to in ((200e6, 204e6), (204e6, 200e6)):
+            rising = self.rising(f_from, f_to, 20e-9)
+            found, settled = settle_post.settle_time(rising, settle_post.TSTEP, 1.8e-6, 0.05)
+            self.assertAlmostEqual(settled / f_to, 1.0, delta=1e-4)
+            self.assertAlmostEqual(found, 20e-9 * np.log(abs(f_from / f_to - 1) / 5e-4), delta=6e-9)
+
+    def test_unsettled_record_fails(self):
+        rising = self.rising(200e6, 204e6, 2e-6)
+        with self.assertRaises(measure.MeasureError):
+            settle_post.settle_time(rising, settle_post.TSTEP, 1.8e-6, 0.05)
+
+    def test_empty_record_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            settle_post.settle_time(np.array([1e-6, 1.1e-6]), settle_post.TSTEP, 1.8e-6, 0.05)
+
+
 class CalibFailureTest(unittest.TestCase):
     # the end of a loop deck halted by its 'stop when' condition, as ngspice 45 prints it
     STOPPED = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
@@ -116,6 +164,12 @@ class CalibFailureTest(unittest.TestCase):
     def test_timestep_failure_fails(self):
         log = "Initial Transient Solution\ndoAnalyses: TRAN:  Timestep too small; trouble with node \"x\"\n"
         self.assertEqual(len(calib.failures(log)), 1)
+
+    def test_missing_logic_image_fails(self):
+        log = ("cal_ctrl.vvp: Unable to open input file.\n"
+               "Instance: a.xlogic.alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 17/0.\n"
+               + self.STOPPED)
+        self.assertEqual(len(calib.failures(log)), 2)
 
     def test_one_condition_excuses_one_halt(self):
         log = self.STOPPED + "doAnalyses: Too many iterations without convergence\ntran simulation interrupted\n"

@@ -11,6 +11,7 @@ C {iopin.sym} -400 -300 0 0 {name=p1 lab=t}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=vbp}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=j1}
 C {ipin.sym} -400 -180 0 0 {name=p4 lab=j2}
+C {ipin.sym} -400 -160 0 0 {name=p7 lab=j1c}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=vdda}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
@@ -60,26 +61,31 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1040 -30 0 1 {name=l13 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1040 -30 0 1 {name=l13 sig_type=std_logic lab=dj1}
 C {lab_pin.sym} 1000 0 0 0 {name=l14 sig_type=std_logic lab=j1}
 C {lab_pin.sym} 1040 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {3 x 3u/1u fingers: 3 units of the j1 line, Vdsat under the 0.27 V of n1} 960 45 0 0 0.18 0.18 {}
+T {3 x 3u/1u fingers: 3 units of the j1 line, drain held near MD1's by J1C} 960 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1360 0 0 0 {name=CC
 model=cap_cmim
-w=6u
-l=6u
+w=4u
+l=4u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1360 -30 0 1 {name=l17 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1360 30 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {6u x 6u (54 fF): makes C(n1) linear and sets n1's swing near twice t's} 1300 45 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 0 260 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 230 0 1 {name=l19 sig_type=std_logic lab=t}
-C {lab_pin.sym} 0 290 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {wire load of t, estimated} -60 305 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 340 260 0 0 {name=CW2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 340 230 0 1 {name=l21 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 340 290 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {wire load of n1, estimated} 280 305 0 0 0.18 0.18 {}
+T {4u x 4u (about 25 fF): with the 33 fF of n1's extracted wiring, C(n1) stays linear and n1 swings near twice t} 1300 45 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 260 0 0 {name=J1C
+l=0.5u
+w=9u
+ng=3
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 230 0 1 {name=l31 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1000 260 0 0 {name=l32 sig_type=std_logic lab=j1c}
+C {lab_pin.sym} 1040 290 0 1 {name=l33 sig_type=std_logic lab=dj1}
+C {lab_pin.sym} 1040 260 0 1 {name=l34 sig_type=std_logic lab=vss}
+T {3 x 3u/0.5u fingers: cascode of J1 like MD1C; J1 alone left about 10 uS at n1} 960 305 0 0 0.18 0.18 {}

@@ -5,8 +5,9 @@ K {}
 V {}
 S {}
 E {}
-T {Amplitude regulator, on only with en. Two resistor-loaded gain stages lift the 10 mV tank swing to about 140 mV,
-an AC-coupled max detector compares its peak with a replica held at vr = vb + Iu R_RR (PTAT), and a degenerated OTA
+T {Amplitude regulator, on only with en. Two resistor-loaded gain stages, flat to about 450 MHz, lift the 10 mV tank
+swing to about 140 mV. An AC-coupled max detector compares its peak with a replica follower run at a third of its
+current density, so the reference moves with UT as the detector's own peak deficit does. A degenerated OTA
 integrates the error on CI with RZ for damping. deg starts at vdda when en rises and is held low when en is low.} -400 -560 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -440 0 0 {name=p1 lab=tp}
 C {iopin.sym} -400 -400 0 0 {name=p2 lab=tn}
@@ -29,7 +30,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=oa}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {16u/0.3u: gm about 0.4 mS at 20 uA, small Cgs on the tank} -60 45 0 0 0.18 0.18 {}
+T {16u/0.3u: gm about 0.9 mS at 80 uA, Cgs on the tank kept as before} -60 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 0 {name=MB1
 l=0.3u
 w=16u
@@ -45,7 +46,7 @@ C {lab_pin.sym} 360 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {same as MA1} 280 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 680 0 0 0 {name=RA1
 w=0.5u
-l=42u
+l=9u
 model=rppd
 body=vss
 spiceprefix=X
@@ -54,10 +55,10 @@ m=1
 }
 C {lab_pin.sym} 680 -30 0 1 {name=l9 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 680 30 0 1 {name=l10 sig_type=std_logic lab=oa}
-T {22 kOhm load: gain about 5, pole near 500 MHz} 620 45 0 0 0.18 0.18 {}
+T {about 5 kOhm load: gain about 4, pole near 1.3 GHz} 620 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1020 0 0 0 {name=RB1
 w=0.5u
-l=42u
+l=9u
 model=rppd
 body=vss
 spiceprefix=X
@@ -69,8 +70,8 @@ C {lab_pin.sym} 1020 30 0 1 {name=l12 sig_type=std_logic lab=ob}
 T {same as RA1} 960 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 0 0 0 {name=MT1
 l=2u
-w=32u
-ng=8
+w=128u
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -79,11 +80,11 @@ C {lab_pin.sym} 1380 -30 0 1 {name=l13 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 1340 0 0 0 {name=l14 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1380 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {8 nbias units: 40 uA tail} 1300 45 0 0 0.18 0.18 {}
+T {32 nbias units: 160 uA tail, for the bandwidth} 1300 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=MS1
 l=0.13u
-w=8u
-ng=2
+w=32u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -92,12 +93,12 @@ C {lab_pin.sym} 1720 -30 0 1 {name=l17 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 1680 0 0 0 {name=l18 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1720 30 0 1 {name=l19 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 1720 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {8u/0.13u: tail switch, 10 mV drop} 1640 45 0 0 0.18 0.18 {}
+T {32u/0.13u: tail switch, 10 mV drop} 1640 45 0 0 0.18 0.18 {}
 T {second stage} -20 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MA2
-l=0.3u
-w=8u
-ng=2
+l=0.13u
+w=12u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -106,11 +107,11 @@ C {lab_pin.sym} 20 230 0 1 {name=l21 sig_type=std_logic lab=qa}
 C {lab_pin.sym} -20 260 0 0 {name=l22 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 20 290 0 1 {name=l23 sig_type=std_logic lab=cq}
 C {lab_pin.sym} 20 260 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {8u/0.3u: half the first stage, so its gate loads oa lightly} -60 305 0 0 0.18 0.18 {}
+T {12u/0.13u: short, so its gate loads oa lightly} -60 305 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 260 0 0 {name=MB2
-l=0.3u
-w=8u
-ng=2
+l=0.13u
+w=12u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -122,7 +123,7 @@ C {lab_pin.sym} 360 260 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {same as MA2} 280 305 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 680 260 0 0 {name=RA2
 w=0.5u
-l=42u
+l=9u
 model=rppd
 body=vss
 spiceprefix=X
@@ -131,10 +132,10 @@ m=1
 }
 C {lab_pin.sym} 680 230 0 1 {name=l29 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 680 290 0 1 {name=l30 sig_type=std_logic lab=qa}
-T {22 kOhm, as the first stage} 620 305 0 0 0.18 0.18 {}
+T {same as RA1} 620 305 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1020 260 0 0 {name=RB2
 w=0.5u
-l=42u
+l=9u
 model=rppd
 body=vss
 spiceprefix=X
@@ -146,8 +147,8 @@ C {lab_pin.sym} 1020 290 0 1 {name=l32 sig_type=std_logic lab=qb}
 T {same as RA2} 960 305 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 260 0 0 {name=MT2
 l=2u
-w=32u
-ng=8
+w=128u
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -156,11 +157,11 @@ C {lab_pin.sym} 1380 230 0 1 {name=l33 sig_type=std_logic lab=ctq}
 C {lab_pin.sym} 1340 260 0 0 {name=l34 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1380 290 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 260 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {8 nbias units: 40 uA tail} 1300 305 0 0 0.18 0.18 {}
+T {32 nbias units: 160 uA tail} 1300 305 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 260 0 0 {name=MS2
 l=0.13u
-w=8u
-ng=2
+w=32u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -169,7 +170,7 @@ C {lab_pin.sym} 1720 230 0 1 {name=l37 sig_type=std_logic lab=cq}
 C {lab_pin.sym} 1680 260 0 0 {name=l38 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1720 290 0 1 {name=l39 sig_type=std_logic lab=ctq}
 C {lab_pin.sym} 1720 260 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {8u/0.13u: tail switch} 1640 305 0 0 0.18 0.18 {}
+T {32u/0.13u: tail switch} 1640 305 0 0 0.18 0.18 {}
 T {AC coupling and detector bias} -20 460 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CA
 model=cap_cmim
@@ -230,7 +231,7 @@ C {lab_pin.sym} 1380 520 0 1 {name=l52 sig_type=std_logic lab=vdda}
 T {8u/2u: PMOS unit, Iu through RR} 1300 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1700 520 0 0 {name=RR
 w=0.5u
-l=27u
+l=2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -239,7 +240,7 @@ m=1
 }
 C {lab_pin.sym} 1700 490 0 1 {name=l53 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1700 550 0 1 {name=l54 sig_type=std_logic lab=vb}
-T {14 kOhm: vr - vb = 77 mV at tt, PTAT; sets the regulated swing} 1640 565 0 0 0.18 0.18 {}
+T {about 1.3 kOhm: vr - vb = 6.5 mV at tt, a small trim on the replica's own offset} 1640 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MBD1
 l=2u
 w=4u
@@ -347,8 +348,8 @@ C {lab_pin.sym} 360 1040 0 1 {name=l86 sig_type=std_logic lab=vss}
 T {same as MDA} 280 1085 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1040 0 0 {name=MRA
 l=0.5u
-w=2u
-ng=1
+w=6u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -357,11 +358,11 @@ C {lab_pin.sym} 700 1010 0 1 {name=l87 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 660 1040 0 0 {name=l88 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 700 1070 0 1 {name=l89 sig_type=std_logic lab=envr}
 C {lab_pin.sym} 700 1040 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {replica follower} 620 1085 0 0 0.18 0.18 {}
+T {6u/0.5u in three fingers of MDA's size: a third of the detector's current density} 620 1085 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1040 0 0 {name=MRB
 l=0.5u
-w=2u
-ng=1
+w=6u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -370,7 +371,7 @@ C {lab_pin.sym} 1040 1010 0 1 {name=l91 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1000 1040 0 0 {name=l92 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1040 1070 0 1 {name=l93 sig_type=std_logic lab=envr}
 C {lab_pin.sym} 1040 1040 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {replica follower} 960 1085 0 0 0.18 0.18 {}
+T {same as MRA} 960 1085 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1040 0 0 {name=MDT
 l=2u
 w=1.6u
@@ -680,3 +681,82 @@ C {lab_pin.sym} 320 2340 0 0 {name=l184 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 360 2370 0 1 {name=l185 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 2340 0 1 {name=l186 sig_type=std_logic lab=vss}
 T {0.5u/0.13u: holds vb, vr and the detector gates low in filter mode, so no follower conducts} 280 2385 0 0 0.18 0.18 {}
+T {DC levels in filter mode} -20 2540 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MCSP
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2570 0 1 {name=l187 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 2600 0 0 {name=l188 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 2630 0 1 {name=l189 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 20 2600 0 1 {name=l190 sig_type=std_logic lab=vdda}
+T {0.5u/0.13u: holds cs at vdda in filter mode, so the node has a DC level} -60 2645 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 2600 0 0 {name=MCQP
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 360 2570 0 1 {name=l191 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 320 2600 0 0 {name=l192 sig_type=std_logic lab=en}
+C {lab_pin.sym} 360 2630 0 1 {name=l193 sig_type=std_logic lab=cq}
+C {lab_pin.sym} 360 2600 0 1 {name=l194 sig_type=std_logic lab=vdda}
+T {0.5u/0.13u: the same for cq} 280 2645 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 2600 0 0 {name=MOMP
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 700 2570 0 1 {name=l195 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 660 2600 0 0 {name=l196 sig_type=std_logic lab=en}
+C {lab_pin.sym} 700 2630 0 1 {name=l197 sig_type=std_logic lab=om}
+C {lab_pin.sym} 700 2600 0 1 {name=l198 sig_type=std_logic lab=vdda}
+T {0.5u/0.13u: holds the mirror gate at vdda in filter mode} 620 2645 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 2600 0 0 {name=MSAO
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 2570 0 1 {name=l199 sig_type=std_logic lab=sao}
+C {lab_pin.sym} 1000 2600 0 0 {name=l200 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1040 2630 0 1 {name=l201 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 2600 0 1 {name=l202 sig_type=std_logic lab=vss}
+T {0.5u/0.13u: holds sao, and sbo through RS, low in filter mode} 960 2645 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2600 0 0 {name=MVBS
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 2570 0 1 {name=l203 sig_type=std_logic lab=vbs}
+C {lab_pin.sym} 1340 2600 0 0 {name=l204 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1380 2630 0 1 {name=l205 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 2600 0 1 {name=l206 sig_type=std_logic lab=vss}
+T {0.5u/0.13u: holds the foot of the diode stack low in filter mode} 1300 2645 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2600 0 0 {name=MVBM
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 2570 0 1 {name=l207 sig_type=std_logic lab=vbm}
+C {lab_pin.sym} 1680 2600 0 0 {name=l208 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1720 2630 0 1 {name=l209 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 2600 0 1 {name=l210 sig_type=std_logic lab=vss}
+T {0.5u/0.13u: the same for the middle of the stack} 1640 2645 0 0 0.18 0.18 {}

@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=tp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {40u/0.2u: weak inversion at 4 units of the j line, gm over 1.5 times the tank loss at full deg} -60 45 0 0 0.18 0.18 {}
+T {40u/0.2u: weak inversion at 3 units of the j line} -60 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 0 {name=MB
 l=0.2u
 w=40u
@@ -47,8 +47,8 @@ C {lab_pin.sym} 360 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {same as MA} 280 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 0 0 0 {name=MDEG
 l=0.13u
-w=16u
-ng=4
+w=32u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -57,11 +57,11 @@ C {lab_pin.sym} 700 -30 0 1 {name=l9 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 660 0 0 0 {name=l10 sig_type=std_logic lab=deg}
 C {lab_pin.sym} 700 30 0 1 {name=l11 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 700 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {16u/0.13u: regulates near deg = 0.8 V at tt, leaving margin below the 1.08 V supply} 620 45 0 0 0.18 0.18 {}
+T {32u/0.13u: low enough between the sources for the start-up margin at code 63 at slow} 620 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 0 0 0 {name=TA
 l=1u
-w=24u
-ng=8
+w=18u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -70,11 +70,11 @@ C {lab_pin.sym} 1040 -30 0 1 {name=l13 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1000 0 0 0 {name=l14 sig_type=std_logic lab=j1}
 C {lab_pin.sym} 1040 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {8 x 3u/1u fingers: 4 j1 units, the finger of the j1 reference} 960 45 0 0 0.18 0.18 {}
+T {6 x 3u/1u fingers: 3 j1 units, the finger of the j1 reference; two units left no start-up margin at code 0} 960 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 0 0 0 {name=TB
 l=1u
-w=24u
-ng=8
+w=18u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -86,8 +86,8 @@ C {lab_pin.sym} 1380 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {same as TA} 1300 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=CA
 l=0.5u
-w=24u
-ng=8
+w=18u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -96,11 +96,11 @@ C {lab_pin.sym} 20 230 0 1 {name=l21 sig_type=std_logic lab=sa}
 C {lab_pin.sym} -20 260 0 0 {name=l22 sig_type=std_logic lab=ncg}
 C {lab_pin.sym} 20 290 0 1 {name=l23 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 20 260 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {24u/0.5u: cascode and switch; holds TA's drain at the reference's} -60 305 0 0 0.18 0.18 {}
+T {18u/0.5u: cascode and switch; holds TA's drain at the reference's} -60 305 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 260 0 0 {name=CB
 l=0.5u
-w=24u
-ng=8
+w=18u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -151,8 +151,8 @@ C {lab_pin.sym} 1380 260 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {1u/0.13u: holds the cascodes off in filter mode} 1300 305 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=PA
 l=1u
-w=24u
-ng=4
+w=18u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -161,11 +161,11 @@ C {lab_pin.sym} 20 490 0 1 {name=l41 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 520 0 0 {name=l42 sig_type=std_logic lab=j2}
 C {lab_pin.sym} 20 550 0 1 {name=l43 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 20 520 0 1 {name=l44 sig_type=std_logic lab=vdda}
-T {4 x 6u/1u fingers: 4 j2 units, equal to TA} -60 565 0 0 0.18 0.18 {}
+T {3 x 6u/1u fingers: 3 j2 units, equal to TA} -60 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 520 0 0 {name=PB
 l=1u
-w=24u
-ng=4
+w=18u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -177,8 +177,8 @@ C {lab_pin.sym} 360 520 0 1 {name=l48 sig_type=std_logic lab=vdda}
 T {same as PA} 280 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 520 0 0 {name=QA
 l=0.5u
-w=24u
-ng=4
+w=18u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -187,11 +187,11 @@ C {lab_pin.sym} 700 490 0 1 {name=l49 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 660 520 0 0 {name=l50 sig_type=std_logic lab=pcg}
 C {lab_pin.sym} 700 550 0 1 {name=l51 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 700 520 0 1 {name=l52 sig_type=std_logic lab=vdda}
-T {24u/0.5u: cascode and switch; holds PA's drain at the reference's} 620 565 0 0 0.18 0.18 {}
+T {18u/0.5u: cascode and switch; holds PA's drain at the reference's} 620 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 520 0 0 {name=QB
 l=0.5u
-w=24u
-ng=4
+w=18u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -240,11 +240,3 @@ C {lab_pin.sym} 320 780 0 0 {name=l66 sig_type=std_logic lab=en}
 C {lab_pin.sym} 360 810 0 1 {name=l67 sig_type=std_logic lab=pcg}
 C {lab_pin.sym} 360 780 0 1 {name=l68 sig_type=std_logic lab=vdda}
 T {1u/0.13u: holds the PMOS cascodes off in filter mode} 280 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 680 780 0 0 {name=CW1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 680 750 0 1 {name=l69 sig_type=std_logic lab=sa}
-C {lab_pin.sym} 680 810 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {wire load of the sources, estimated} 620 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1020 780 0 0 {name=CW2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1020 750 0 1 {name=l71 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 1020 810 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {wire load of the sources, estimated} 960 825 0 0 0.18 0.18 {}

@@ -4,7 +4,9 @@ amp_reg: the swing overshoots after enable
 In the startup bench's records of the CI run of 7773e57 (schematic), read per 100 ns window, the
 swing rises to roughly 20 to 115 mV a side in the first 400 to 500 ns after enable, at every corner
 and at codes 0 and 63, before the regulator brings it to its settled 4.7 to 13.1 mV. The gyrator is
-not linear at 100 mV, but the search counts only after its 48-cycle start wait of 1.2 us.
+not linear at 100 mV, so the search counts only after its start wait. In the settle bench (design
+runs at tt and slow_cold, schematic, started by a kick) the frequency is within 0.05 % of its settled
+value 555 to 575 ns after enable, and cal_ctrl's start wait of 32 reference cycles (800 ns) covers it.
 
 Not fixed yet, and judged by no row. The likely cause, not yet shown by a run, is the integrator's
 start value, which lets the negative conductance run at full strength until deg has moved.

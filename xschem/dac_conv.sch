@@ -5,9 +5,10 @@ K {}
 V {}
 S {}
 E {}
-T {Bias DAC with exponential converter. The steered unit currents and I0 flow through RX, lifting the source of MA;
-MB, on MA's gate with its source at vss, then carries I0 exp(V(sx)/UT), about 2.2% more per code.
-Its current feeds wide-swing cascoded references for the j2 (PMOS) and j1 (NMOS) lines.} -400 -680 0 0 0.25 0.25 {}
+T {DAC converter: bit inverters, the unit reference, the exponential converter and the bias lines.
+The unit array (dac_array, inside the drawn core) steers its currents into sx, where they and I0 flow
+through RX and lift the source of MA; MB on MA's gate then carries I0 exp(V(sx)/UT).
+MA, MB, MR2 and MR3 work under cascodes on vc, so that each pair sees one drain voltage at any supply.} -400 -680 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -560 0 0 {name=p1 lab=b5}
 C {ipin.sym} -400 -520 0 0 {name=p2 lab=b4}
 C {ipin.sym} -400 -480 0 0 {name=p3 lab=b3}
@@ -22,6 +23,14 @@ C {opin.sym} -400 -160 0 0 {name=p11 lab=j2c}
 C {opin.sym} -400 -120 0 0 {name=p12 lab=vbp}
 C {iopin.sym} -400 -80 0 0 {name=p13 lab=vdda}
 C {iopin.sym} -400 -40 0 0 {name=p14 lab=vss}
+C {opin.sym} -600 -560 0 0 {name=p15 lab=b5n}
+C {opin.sym} -600 -520 0 0 {name=p16 lab=b4n}
+C {opin.sym} -600 -480 0 0 {name=p17 lab=b3n}
+C {opin.sym} -600 -440 0 0 {name=p18 lab=b2n}
+C {opin.sym} -600 -400 0 0 {name=p19 lab=b1n}
+C {opin.sym} -600 -360 0 0 {name=p20 lab=b0n}
+C {opin.sym} -600 -320 0 0 {name=p21 lab=pu}
+C {iopin.sym} -600 -280 0 0 {name=p22 lab=sx}
 T {bit complements} -20 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI0P
 l=0.13u
@@ -179,241 +188,6 @@ C {lab_pin.sym} 1680 260 0 0 {name=l5f sig_type=std_logic lab=b5}
 C {lab_pin.sym} 1720 290 0 1 {name=l5g sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 260 0 1 {name=l5h sig_type=std_logic lab=vss}
 T {0.3u/0.13u: inverter pull-down} 1640 305 0 0 0.18 0.18 {}
-T {binary-weighted units and steering switches} -20 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MU0
-l=8u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 490 0 1 {name=l0i sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -20 520 0 0 {name=l0j sig_type=std_logic lab=pu}
-C {lab_pin.sym} 20 550 0 1 {name=l0k sig_type=std_logic lab=u0}
-C {lab_pin.sym} 20 520 0 1 {name=l0l sig_type=std_logic lab=vdda}
-T {1 x 1u/8u units of 0.25 uA: long for matching} -60 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MS0A
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 750 0 1 {name=l0m sig_type=std_logic lab=u0}
-C {lab_pin.sym} -20 780 0 0 {name=l0n sig_type=std_logic lab=b0n}
-C {lab_pin.sym} 20 810 0 1 {name=l0o sig_type=std_logic lab=sx}
-C {lab_pin.sym} 20 780 0 1 {name=l0p sig_type=std_logic lab=vdda}
-T {1u/0.13u: steers the bit into sx} -60 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MS0B
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1010 0 1 {name=l0q sig_type=std_logic lab=u0}
-C {lab_pin.sym} -20 1040 0 0 {name=l0r sig_type=std_logic lab=b0}
-C {lab_pin.sym} 20 1070 0 1 {name=l0s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1040 0 1 {name=l0t sig_type=std_logic lab=vdda}
-T {1u/0.13u: dumps the bit into vss} -60 1085 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 520 0 0 {name=MU1
-l=8u
-w=2u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 360 490 0 1 {name=l1i sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 320 520 0 0 {name=l1j sig_type=std_logic lab=pu}
-C {lab_pin.sym} 360 550 0 1 {name=l1k sig_type=std_logic lab=u1}
-C {lab_pin.sym} 360 520 0 1 {name=l1l sig_type=std_logic lab=vdda}
-T {2 x 1u/8u units of 0.25 uA: long for matching} 280 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 780 0 0 {name=MS1A
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 360 750 0 1 {name=l1m sig_type=std_logic lab=u1}
-C {lab_pin.sym} 320 780 0 0 {name=l1n sig_type=std_logic lab=b1n}
-C {lab_pin.sym} 360 810 0 1 {name=l1o sig_type=std_logic lab=sx}
-C {lab_pin.sym} 360 780 0 1 {name=l1p sig_type=std_logic lab=vdda}
-T {1u/0.13u: steers the bit into sx} 280 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 1040 0 0 {name=MS1B
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 360 1010 0 1 {name=l1q sig_type=std_logic lab=u1}
-C {lab_pin.sym} 320 1040 0 0 {name=l1r sig_type=std_logic lab=b1}
-C {lab_pin.sym} 360 1070 0 1 {name=l1s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 360 1040 0 1 {name=l1t sig_type=std_logic lab=vdda}
-T {1u/0.13u: dumps the bit into vss} 280 1085 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 520 0 0 {name=MU2
-l=8u
-w=4u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 700 490 0 1 {name=l2i sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 660 520 0 0 {name=l2j sig_type=std_logic lab=pu}
-C {lab_pin.sym} 700 550 0 1 {name=l2k sig_type=std_logic lab=u2}
-C {lab_pin.sym} 700 520 0 1 {name=l2l sig_type=std_logic lab=vdda}
-T {4 x 1u/8u units of 0.25 uA: long for matching} 620 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 780 0 0 {name=MS2A
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 700 750 0 1 {name=l2m sig_type=std_logic lab=u2}
-C {lab_pin.sym} 660 780 0 0 {name=l2n sig_type=std_logic lab=b2n}
-C {lab_pin.sym} 700 810 0 1 {name=l2o sig_type=std_logic lab=sx}
-C {lab_pin.sym} 700 780 0 1 {name=l2p sig_type=std_logic lab=vdda}
-T {1u/0.13u: steers the bit into sx} 620 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 1040 0 0 {name=MS2B
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 700 1010 0 1 {name=l2q sig_type=std_logic lab=u2}
-C {lab_pin.sym} 660 1040 0 0 {name=l2r sig_type=std_logic lab=b2}
-C {lab_pin.sym} 700 1070 0 1 {name=l2s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 1040 0 1 {name=l2t sig_type=std_logic lab=vdda}
-T {1u/0.13u: dumps the bit into vss} 620 1085 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 520 0 0 {name=MU3
-l=8u
-w=8u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1040 490 0 1 {name=l3i sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1000 520 0 0 {name=l3j sig_type=std_logic lab=pu}
-C {lab_pin.sym} 1040 550 0 1 {name=l3k sig_type=std_logic lab=u3}
-C {lab_pin.sym} 1040 520 0 1 {name=l3l sig_type=std_logic lab=vdda}
-T {8 x 1u/8u units of 0.25 uA: long for matching} 960 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 780 0 0 {name=MS3A
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1040 750 0 1 {name=l3m sig_type=std_logic lab=u3}
-C {lab_pin.sym} 1000 780 0 0 {name=l3n sig_type=std_logic lab=b3n}
-C {lab_pin.sym} 1040 810 0 1 {name=l3o sig_type=std_logic lab=sx}
-C {lab_pin.sym} 1040 780 0 1 {name=l3p sig_type=std_logic lab=vdda}
-T {1u/0.13u: steers the bit into sx} 960 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1040 0 0 {name=MS3B
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1040 1010 0 1 {name=l3q sig_type=std_logic lab=u3}
-C {lab_pin.sym} 1000 1040 0 0 {name=l3r sig_type=std_logic lab=b3}
-C {lab_pin.sym} 1040 1070 0 1 {name=l3s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1040 1040 0 1 {name=l3t sig_type=std_logic lab=vdda}
-T {1u/0.13u: dumps the bit into vss} 960 1085 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 520 0 0 {name=MU4
-l=8u
-w=16u
-ng=16
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1380 490 0 1 {name=l4i sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1340 520 0 0 {name=l4j sig_type=std_logic lab=pu}
-C {lab_pin.sym} 1380 550 0 1 {name=l4k sig_type=std_logic lab=u4}
-C {lab_pin.sym} 1380 520 0 1 {name=l4l sig_type=std_logic lab=vdda}
-T {16 x 1u/8u units of 0.25 uA: long for matching} 1300 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 780 0 0 {name=MS4A
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1380 750 0 1 {name=l4m sig_type=std_logic lab=u4}
-C {lab_pin.sym} 1340 780 0 0 {name=l4n sig_type=std_logic lab=b4n}
-C {lab_pin.sym} 1380 810 0 1 {name=l4o sig_type=std_logic lab=sx}
-C {lab_pin.sym} 1380 780 0 1 {name=l4p sig_type=std_logic lab=vdda}
-T {2u/0.13u: steers the bit into sx} 1300 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1040 0 0 {name=MS4B
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1380 1010 0 1 {name=l4q sig_type=std_logic lab=u4}
-C {lab_pin.sym} 1340 1040 0 0 {name=l4r sig_type=std_logic lab=b4}
-C {lab_pin.sym} 1380 1070 0 1 {name=l4s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 1040 0 1 {name=l4t sig_type=std_logic lab=vdda}
-T {2u/0.13u: dumps the bit into vss} 1300 1085 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 520 0 0 {name=MU5
-l=8u
-w=32u
-ng=32
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1720 490 0 1 {name=l5i sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1680 520 0 0 {name=l5j sig_type=std_logic lab=pu}
-C {lab_pin.sym} 1720 550 0 1 {name=l5k sig_type=std_logic lab=u5}
-C {lab_pin.sym} 1720 520 0 1 {name=l5l sig_type=std_logic lab=vdda}
-T {32 x 1u/8u units of 0.25 uA: long for matching} 1640 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 780 0 0 {name=MS5A
-l=0.13u
-w=4u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1720 750 0 1 {name=l5m sig_type=std_logic lab=u5}
-C {lab_pin.sym} 1680 780 0 0 {name=l5n sig_type=std_logic lab=b5n}
-C {lab_pin.sym} 1720 810 0 1 {name=l5o sig_type=std_logic lab=sx}
-C {lab_pin.sym} 1720 780 0 1 {name=l5p sig_type=std_logic lab=vdda}
-T {4u/0.13u: steers the bit into sx} 1640 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1040 0 0 {name=MS5B
-l=0.13u
-w=4u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1720 1010 0 1 {name=l5q sig_type=std_logic lab=u5}
-C {lab_pin.sym} 1680 1040 0 0 {name=l5r sig_type=std_logic lab=b5}
-C {lab_pin.sym} 1720 1070 0 1 {name=l5s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 1040 0 1 {name=l5t sig_type=std_logic lab=vdda}
-T {4u/0.13u: dumps the bit into vss} 1640 1085 0 0 0.18 0.18 {}
 T {unit reference} -20 1240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MR1
 l=2u
@@ -429,31 +203,31 @@ C {lab_pin.sym} 20 1330 0 1 {name=l203 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 20 1300 0 1 {name=l204 sig_type=std_logic lab=vdda}
 T {8u/2u: PMOS unit, Iu = 5 uA} -60 1345 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 1300 0 0 {name=MR2
-l=2u
-w=4u
+l=8u
+w=16u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 360 1270 0 1 {name=l205 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 360 1270 0 1 {name=l205 sig_type=std_logic lab=dr2}
 C {lab_pin.sym} 320 1300 0 0 {name=l206 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 360 1330 0 1 {name=l207 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 1300 0 1 {name=l208 sig_type=std_logic lab=vss}
-T {4u/2u: NMOS unit diode} 280 1345 0 0 0.18 0.18 {}
+T {16u/8u: NMOS unit diode, long so that MR3 copies it at any supply} 280 1345 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1300 0 0 {name=MR3
-l=2u
-w=4u
+l=8u
+w=16u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 700 1270 0 1 {name=l209 sig_type=std_logic lab=pu}
+C {lab_pin.sym} 700 1270 0 1 {name=l209 sig_type=std_logic lab=dr3}
 C {lab_pin.sym} 660 1300 0 0 {name=l210 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 700 1330 0 1 {name=l211 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 1300 0 1 {name=l212 sig_type=std_logic lab=vss}
-T {4u/2u: copies Iu into the unit diode} 620 1345 0 0 0.18 0.18 {}
+T {16u/8u: copies Iu into the unit diode; at 4u/2u its drain step gave 5 to 20 % more} 620 1345 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1300 0 0 {name=MR4
 l=8u
 w=20u
@@ -470,7 +244,7 @@ T {20 x 1u/8u: diode of the units, 20 units carry Iu} 960 1345 0 0 0.18 0.18 {}
 T {exponential converter} -20 1500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MI0
 l=2u
-w=3.3u
+w=5.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -480,7 +254,7 @@ C {lab_pin.sym} 20 1530 0 1 {name=l217 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 1560 0 0 {name=l218 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 1590 0 1 {name=l219 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 20 1560 0 1 {name=l220 sig_type=std_logic lab=vdda}
-T {3.3u/2u: I0 about 2 uA; sets the code-0 current} -60 1605 0 0 0.18 0.18 {}
+T {5.3u/2u: I0 about 3.5 uA; sets the code-0 current} -60 1605 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 1560 0 0 {name=MA
 l=0.5u
 w=80u
@@ -489,7 +263,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 360 1530 0 1 {name=l221 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 360 1530 0 1 {name=l221 sig_type=std_logic lab=da}
 C {lab_pin.sym} 320 1560 0 0 {name=l222 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 360 1590 0 1 {name=l223 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 360 1560 0 1 {name=l224 sig_type=std_logic lab=vss}
@@ -502,14 +276,14 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 700 1530 0 1 {name=l225 sig_type=std_logic lab=j2}
+C {lab_pin.sym} 700 1530 0 1 {name=l225 sig_type=std_logic lab=db}
 C {lab_pin.sym} 660 1560 0 0 {name=l226 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 700 1590 0 1 {name=l227 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 1560 0 1 {name=l228 sig_type=std_logic lab=vss}
 T {same as MA: output Ib} 620 1605 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1020 1560 0 0 {name=RX
 w=0.5u
-l=5.5u
+l=6.3u
 model=rppd
 body=vss
 spiceprefix=X
@@ -518,7 +292,7 @@ m=1
 }
 C {lab_pin.sym} 1020 1530 0 1 {name=l229 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 1020 1590 0 1 {name=l230 sig_type=std_logic lab=vss}
-T {2.9 kOhm: a unit current drops 0.73 mV = 0.028 UT, about 2.2% in Ib per code after DIBL} 960 1605 0 0 0.18 0.18 {}
+T {3.3 kOhm: a unit current drops about 0.85 mV, 1.6 % in the frequency per code} 960 1605 0 0 0.18 0.18 {}
 T {j2 and j1 lines} -20 1760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MD2
 l=1u
@@ -679,7 +453,7 @@ C {lab_pin.sym} 20 2340 0 1 {name=l278 sig_type=std_logic lab=vdda}
 T {8u/2u: PMOS unit, Iu into RV} -60 2385 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 340 2340 0 0 {name=RV
 w=0.5u
-l=57u
+l=38u
 model=rppd
 body=vss
 spiceprefix=X
@@ -688,7 +462,7 @@ m=1
 }
 C {lab_pin.sym} 340 2310 0 1 {name=l279 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 340 2370 0 1 {name=l280 sig_type=std_logic lab=vss}
-T {30 kOhm: vbp = 0.15 V keeps t - n1 at 0.33 to 0.39 V over codes and corners} 280 2385 0 0 0.18 0.18 {}
+T {20 kOhm: vbp = 0.1 V keeps t low enough for the PMOS sources of neg_gm at code 63 at 1.08 V} 280 2385 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 680 2340 0 0 {name=CVB
 model=cap_cmim
 w=18u
@@ -711,3 +485,82 @@ C {sg13g2_pr/cap_cpara.sym} 1700 2340 0 0 {name=CW3 model=cparasitic C=10f spice
 C {lab_pin.sym} 1700 2310 0 1 {name=l287 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 1700 2370 0 1 {name=l288 sig_type=std_logic lab=vss}
 T {wire load of the DAC output, estimated} 1640 2385 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1560 0 0 {name=MAC
+l=0.5u
+w=20u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 1530 0 1 {name=lc1a sig_type=std_logic lab=ga}
+C {lab_pin.sym} 1340 1560 0 0 {name=lc1b sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1380 1590 0 1 {name=lc1c sig_type=std_logic lab=da}
+C {lab_pin.sym} 1380 1560 0 1 {name=lc1d sig_type=std_logic lab=vss}
+T {20u/0.5u: cascode, holds MA's drain near MB's} 1300 1605 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1560 0 0 {name=MBC
+l=0.5u
+w=20u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 1530 0 1 {name=lc2a sig_type=std_logic lab=j2}
+C {lab_pin.sym} 1680 1560 0 0 {name=lc2b sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1720 1590 0 1 {name=lc2c sig_type=std_logic lab=db}
+C {lab_pin.sym} 1720 1560 0 1 {name=lc2d sig_type=std_logic lab=vss}
+T {same as MAC: MB sees about 0.2 V, not j2} 1640 1605 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 1560 0 0 {name=MVC
+l=2u
+w=3.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2060 1530 0 1 {name=lc3a sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2020 1560 0 0 {name=lc3b sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 2060 1590 0 1 {name=lc3c sig_type=std_logic lab=vc}
+C {lab_pin.sym} 2060 1560 0 1 {name=lc3d sig_type=std_logic lab=vdda}
+T {3.3u/2u: about 2 uA into the cascode diode} 1980 1605 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1560 0 0 {name=MVD
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2400 1530 0 1 {name=lc4a sig_type=std_logic lab=vc}
+C {lab_pin.sym} 2360 1560 0 0 {name=lc4b sig_type=std_logic lab=vc}
+C {lab_pin.sym} 2400 1590 0 1 {name=lc4c sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2400 1560 0 1 {name=lc4d sig_type=std_logic lab=vss}
+T {1u/2u: strong inversion, vc about 0.6 V} 2320 1605 0 0 0.18 0.18 {}
+T {With its drain on j2, 0.4 to 0.5 V above MA's, MB gave 2.2 to 2.8 times I0 at code 0 from slow to fast.} 1300 1640 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1300 0 0 {name=MR2C
+l=2u
+w=16u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 1270 0 1 {name=lc5a sig_type=std_logic lab=nr}
+C {lab_pin.sym} 1340 1300 0 0 {name=lc5b sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1380 1330 0 1 {name=lc5c sig_type=std_logic lab=dr2}
+C {lab_pin.sym} 1380 1300 0 1 {name=lc5d sig_type=std_logic lab=vss}
+T {16u/2u: gives MR2 the drain voltage of MR3; long against DIBL, since MR2 and MR3 sit near triode} 1300 1345 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1300 0 0 {name=MR3C
+l=2u
+w=16u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 1270 0 1 {name=lc6a sig_type=std_logic lab=pu}
+C {lab_pin.sym} 1680 1300 0 0 {name=lc6b sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1720 1330 0 1 {name=lc6c sig_type=std_logic lab=dr3}
+C {lab_pin.sym} 1720 1300 0 1 {name=lc6d sig_type=std_logic lab=vss}
+T {same as MR2C: a bare MR3 copied 5 % more at slow and 15 % more at fast} 1640 1345 0 0 0.18 0.18 {}

@@ -13,7 +13,7 @@ regulator and the limiter off.
                      |      inductor  +--||-- limiter --> buf --> osc_clk --> cal_ctrl
                      |        neg_gm <-- deg -- amp_reg (gain 14, max detector, PTAT reference)
  inn --Cin--Rin--sw--+-- tn ----------+------ Cs --- sf_out --> outn
-                        Ct  active    +--||-- dummy limiter
+                        Ct  active    +--||-- limiter input side (dummy)
                             inductor
  bias_ref (constant-gm, rppd) --> bias_dac (6-bit units, exponential converter) --> j1, j2, vbp
  cal_ctrl: code[5:0] --> buf --> bias_dac;  neg_en --> buf/inv --> neg_gm, amp_reg, input switches;
@@ -22,75 +22,87 @@ regulator and the limiter off.
 
 ## Results
 
-Every figure below comes from the schematic: no layout is drawn yet. All come from one run,
-`.ci/run` (that is, `make test` and `signoff run signoff/gyrator_bpf.toml`) in a fresh clone of
-commit 7773e57 with an empty HOME, on 2026-12-24, signoff 1.6c, 8 cores, 83 minutes for the sign-off
-step. The run ended `SIGNOFF OPEN`: every row that is missed stands in `signoff/pending`. Values are
-copied from that run's `build/signoff/gyrator_bpf/spec/values.csv`; the rows from tails_off down are
-the project's own (see `doc/design_review.rst`, S1 to S3), the others are the specification's.
+The core's rows and every system bench come from the extracted core (Magic, capacitance only, on
+the layout of `layout/core.tcl`); all other blocks are schematic. All figures come from one run,
+`.ci/run` (that is, `make test`, `signoff run signoff/core.toml` and `signoff run
+signoff/gyrator_bpf.toml`) in a fresh clone of commit e79fd9a with an empty HOME, on 2026-12-24, 8
+cores. Values are copied from that run's `build/signoff/gyrator_bpf/spec/values.csv`; the rows from
+tails_off down are the project's own (see `doc/design_review.rst`, S1 to S3), the others are the
+specification's. signoff/core.toml ended `SIGNOFF PASS` (DRC, LVS, the core's power row at 167.4 uW
+and the layout fault). The sign-off of gyrator_bpf ended `SIGNOFF FAIL` after 90 minutes: every startup run stopped with
+an ngspice error, because the bench read the pair's devices by name and the extracted core has none,
+so startup_low, startup_high and amp_stable got no figure. That probe is now out of the bench; the
+startup rows have not been rerun since (`signoff/pending`, startup-margin). The
+startup rows (startup_low, startup_high, amp_stable) were met at the four crossings on the
+schematic (`doc/crossings.md`).
 
 | Row | Limit | tt | slow | fast | slow_cold | Mismatch, 8 seeds at tt | Status |
 |---|---|---|---|---|---|---|---|
-| main_tt | ≤ 3 % | 0.05 | – | – | – | – | met |
-| main | ≤ 3 % | 0.05 | 3.05 | 0.3 | 0.65 | – | missed |
-| dac_low | ≤ 160 MHz | 120.5 | 92.92 | 154 | 94.66 | – | met |
-| dac_low_mismatch | ≤ 160 MHz | – | – | – | – | 114.9 to 121.3 | met |
-| dac_high | ≥ 250 MHz | 304.5 | 215.3 | 409.7 | 230.3 | – | missed |
-| dac_high_mismatch | ≥ 250 MHz | – | – | – | – | 292.2 to 323.3 | met |
-| dac_step | ≤ 2.5 % | 1.775 | 1.675 | 1.863 | 1.724 | – | met |
-| dac_step_mismatch | ≤ 2.5 % | – | – | – | – | 1.722 to 1.922 | met |
-| osc_ceiling | ≤ 400 MHz | 304.5 | 215.3 | 409.7 | 230.3 | – | missed |
-| osc_ceiling_mismatch | ≤ 400 MHz | – | – | – | – | 292.2 to 323.3 | met |
-| q | ≥ 2, ≤ 4.5 | 2.598 | 2.594 | 2.539 | 2.626 | – | met |
-| stable | ≥ 40 dB | 99.11 | 101.1 | 97.82 | 100.1 | – | met |
-| noise | ≤ 50 nV/rtHz | 28.22 | 29.16 | 27.66 | 26.19 | – | met |
-| thd | ≤ 2 % | 0.2218 | 0.1307 | 0.2869 | 0.2425 | – | met |
-| startup_low | ≤ 1000 ns | 71.89 | 96.42 | 0.004049 | 75.66 | – | met |
-| startup_high | ≤ 1000 ns | 14.77 | 21 | 13.42 | 24.67 | – | met |
-| amp_stable | ≤ 5 % | 29.29 | 30.45 | 21.93 | 25.61 | – | missed |
-| power | ≤ 450 uW | 356.1 | – | – | – | – | met |
+| main_tt | ≤ 3 % | 0.6 | – | – | – | – | met |
+| main | ≤ 3 % | 0.6 | 3 | 0.35 | 0.6 | – | met |
+| dac_low | ≤ 160 MHz | 114.9 | 98.55 | 133.9 | 101.7 | – | met |
+| dac_low_mismatch | ≤ 160 MHz | – | – | – | – | 112.7 to 118.6 | met |
+| dac_high | ≥ 250 MHz | 315.7 | 260.7 | 372.4 | 275 | – | met |
+| dac_high_mismatch | ≥ 250 MHz | – | – | – | – | 309.5 to 325.1 | met |
+| dac_step | ≤ 2.5 % | 2.037 | 2.02 | 1.98 | 2.221 | – | met |
+| dac_step_mismatch | ≤ 2.5 % | – | – | – | – | 1.985 to 2.174 | met |
+| osc_ceiling | ≤ 400 MHz | 315.7 | 260.7 | 372.4 | 275 | – | met |
+| osc_ceiling_mismatch | ≤ 400 MHz | – | – | – | – | 309.5 to 325.1 | met |
+| q | ≥ 2, ≤ 4.5 | 2.973 | 2.941 | 2.86 | 3.103 | – | met |
+| stable | ≥ 40 dB | 102.4 | 104.6 | 100.7 | 103.3 | – | met |
+| noise | ≤ 50 nV/rtHz | 32.53 | 33.3 | 31.19 | 31.64 | – | met |
+| thd | ≤ 2 % | 0.224 | 0.142 | 0.2751 | 0.2183 | – | met |
+| startup_low | ≤ 1000 ns | – | – | – | – | – | incomplete (0 of 4) |
+| startup_high | ≤ 1000 ns | – | – | – | – | – | incomplete (0 of 4) |
+| amp_stable | ≤ 5 % | – | – | – | – | – | incomplete (0 of 4) |
+| power | ≤ 450 uW | 373.7 | – | – | – | – | met |
 | bias_start | ≤ 5 us | 1.032 | 1.587 | 0.9314 | 1.407 | – | met |
-| tails_off | ≤ 1 uA | 0.01149 | 0.03322 | 0.01416 | 0.0004284 | – | met |
-| cal_swing_low | ≥ 5 mV | 6.477 | 6.305 | 6.619 | 4.1 | – | missed |
-| cal_swing_high | ≤ 20 mV | 10.76 | 7.231 | 12.96 | 6.758 | – | met |
-| cal_swing_low_mismatch | ≥ 5 mV | – | – | – | – | 6.013 to 7.175 | met |
-| cal_swing_high_mismatch | ≤ 20 mV | – | – | – | – | 10.21 to 12.36 | met |
+| tails_off | ≤ 1 uA | 0.008449 | 0.02461 | 0.01025 | 0.0003338 | – | met |
+| cal_swing_low | ≥ 5 mV | 6.917 | 5.971 | 7.024 | 5.046 | – | met |
+| cal_swing_high | ≤ 20 mV | 7.044 | 7.403 | 7.314 | 5.338 | – | met |
+| cal_swing_low_mismatch | ≥ 5 mV | – | – | – | – | 6.53 to 8.421 | met |
+| cal_swing_high_mismatch | ≤ 20 mV | – | – | – | – | 6.663 to 8.659 | met |
 | search_fail | ≤ 0 | 0 | 0 | 0 | 0 | – | met |
 
 The loop (calib bench: the whole circuit on transistors, cal_ctrl co-simulated in Icarus, 64-cycle
-windows, one target count of 309 at every corner) kept code 29 at tt, 53 at slow, 13 at fast and 48
-at slow_cold, with done and no fail, 16.3 us after reset at every corner; the filter-mode centres at
-those codes are 199.9, 206.1, 200.6 and 198.7 MHz. The filter-mode code nearest 200 MHz, from AC runs
-of fmode, is 29, 50, 13 and 48: at slow the oscillation-to-filter ratio differs from tt's by more than
-the loop's budget, which is why main misses there.
+windows, one target count of 314 at every corner) kept code 30 at tt, 42 at slow, 21 at fast and 38
+at slow_cold, with done and no fail, 11.44 us after reset; the filter-mode centres at those codes
+are 201.2, 206.0, 200.7 and 201.2 MHz, and the oscillation-to-filter ratios 0.981, 0.959, 0.982 and
+0.977. At slow the centre error reads 3 %, at its limit, because the ratio there is 2.2 % under
+tt's, which sets the target.
 
 Not run: the model rows (centre, centre_mismatch, centre_stretch, model_match), the logic rows
 (logic_bench, logic_reset) and the flow rows, whose parts are not built; the limiter and sf_out
 benches were not run by sign-off, as no row uses them.
 
-The datasheet is `doc/datasheet.md`, with the oscillation frequency against code at four corners
-(`doc/dac_curve.png`, drawn by `tools/plot_datasheet.py` from the same run).
+Bench times of that run are in `doc/bench_times.md`, the crossings in `doc/crossings.md`
+(schematic) and the spread by corner factor in `doc/spread.md` (schematic).
+
+The datasheet is `doc/datasheet.md`. Its curve of the oscillation frequency against code
+(`doc/dac_curve.png`) still comes from the schematic run of 7773e57 and has not been redrawn.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells, schematic and symbol each: active_inductor, neg_gm, amp_reg, bias_dac, bias_ref, limiter, sf_out |
-| `spice/core.spice` | both inductors, neg_gm and bias_dac |
+| `xschem/` | leaf cells, schematic and symbol each: active_inductor, neg_gm, dac_array, dac_conv, amp_reg, bias_ref, limiter, limiter_input (the dummy on tn), sf_out |
+| `spice/core.spice` | the drawn cell: both inductors, neg_gm and the DAC unit array |
+| `layout/core.tcl` | the core's layout, drawn in batch Magic with the kit's device generators |
 | `spice/gyrator_bpf.spice` | the top: core, tank, input network, bias, regulator, limiters, followers, kit buffers |
 | `rtl/cal_ctrl.sv` | the start-up search |
 | `benches/` | ngspice decks, the calib command bench, post scripts and `measure.py` |
-| `signoff/` | the sign-off configuration, the locked limits and the open items (`pending`) |
+| `signoff/` | the sign-off configurations (the bandpass, and the drawn core on its own), the locked limits and the open items (`pending`) |
 | `tests/` | unit tests of the measurements, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `tools/` | the netlist check run by `make`, and the script that types out the limiter and follower schematics |
-| `doc/` | the design review table and one note for each design failure met |
+| `tools/` | the netlist check run by `make`, the scripts that type out the generated schematics, the layout picture script, the spread run and the bench-time table |
+| `doc/` | the design review table, the layout notes, the spread, crossings and bench-time tables, and one note for each design failure met |
 
-`tools/draw_limiter_sf.py` generates `xschem/limiter.sch` and `xschem/sf_out.sch` from its device
-tables; the other schematics are edited directly.
+`tools/draw_limiter_sf.py` generates `xschem/limiter.sch`, `limiter_input.sch` and `sf_out.sch`, and
+`tools/draw_dac_array.py` generates `xschem/dac_array.sch`, each from its device tables; the other
+schematics are edited directly.
 
 ## Building and testing
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice 45 with OSDI, Icarus
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic, KLayout's Python module (for the layout picture), ngspice 45 with OSDI, Icarus
 Verilog with its ngspice co-simulation library, Yosys, Python 3 with NumPy, and `signoff`, the
 sign-off command of this machine. `signoff` judges the project; its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
@@ -98,9 +110,15 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item 
 
 | Command | Does |
 |---|---|
-| `make` | netlists the leaf cells with the kit's xschemrc and builds the logic for Icarus |
+| `make` | netlists the leaf cells with the kit's xschemrc, builds the logic for Icarus and draws the core |
+| `make layout` | draws the core into build/layout/core.gds (one batch Magic run) |
 | `make test` | builds everything, runs the unit tests, then `signoff run` on each configuration in `signoff/`, and prints the open items |
 | `make demo` | runs the whole loop at tt and prints the code found and the centre |
+| `make spread` | the oscillation frequency at codes 0, 32 and 63 with one corner factor moved at a time (`doc/spread.md`) |
+| `make crossings` | each block's shortest bench at the crossings of `benches/crossings.toml` (`doc/crossings.md`) |
+| `make settle` | the frequency's settling after the enable and after a code step, which sizes cal_ctrl's waits |
+
+The last three are design runs outside CI.
 
 CI (`.ci/run`) installs the Debian packages it uses and runs `make test`.
 
@@ -111,43 +129,41 @@ Everything below stands in `signoff/pending` with its reason.
 - The real-number SystemVerilog model and its benches (`model`, `model_match`), so the rows
   centre, centre_mismatch, centre_stretch and model_match have no figure.
 - The logic's self-checking bench, its reset test in Icarus and the OpenROAD flow.
-- The layout of the resonator core, its extraction and the layout fault; every figure here is
-  from the schematic.
 - The circuit fault that moves a model figure, and the logic fault.
 - The project's own script for the two kit rules (LU.b and the wide-metal spacing) is not written:
   sign-off's DRC runs the kit's deck, which holds both rules, and the project writes no copy of a
   sign-off check. It is listed as not done.
-- The crossing runs of each block's shortest bench outside CI.
 
-Missed rows, also in `signoff/pending` with their figures:
+Goals of the plan that are not met yet, also in `signoff/pending` (no row of the specification
+judges them):
 
-- main at slow, 3.05 % against 3 %: the oscillation-to-filter ratio at slow differs from the tt
-  ratio that sets the target. In the same run M1's current moves 2.13 % between the modes at slow
-  and 2.80 % at slow_cold (fmode's m1_shift_pct), against 0.21 % at tt; whether this sets the ratio
-  is not measured yet (`doc/failures/calib_ratio_spread_slow.rst`).
-- cal_swing_low at slow_cold, 4.1 mV against the project's 5 mV band
-  (`doc/failures/amp_reg_swing_slow_cold.rst`).
-- dac_high at slow and slow_cold, and osc_ceiling at fast: the frequency at one code moves 1.66 to
-  1.90 times from slow to fast, against the plan's 1.35 (`doc/failures/bias_dac_corner_spread.rst`).
-- amp_stable at every corner: the per-cycle amplitude over the last 300 ns of the startup bench
-  varies by 22 to 30 %. The bench keeps the tank noise on; whether the variation is that noise or
-  the regulator's own settling is not separated yet (`doc/failures/startup_amp_ripple.rst`).
+- The oscillation-to-filter ratio at the kept code is 0.981 at tt, 0.959 at slow and 0.977 at
+  slow_cold (calib), 2.2 % apart at slow against the plan's 1 %, so main holds at slow only at its
+  limit. g(n1) is 8.4 uS at tt, above the 6 uS aimed at (fmode's qs 12.9 to 16.5 against about 20).
+- M1's current moves 0.58 % at tt, 1.06 % at slow and 2.58 % at slow_cold between the modes
+  (fmode's m1_shift_pct) against 0.5 %, and 1.5 to 3.0 % at three of the four crossings
+  (`doc/crossings.md`). fmode's smallest headroom, margin_mv, is negative at slow (-35.7 mV) and
+  fast (-7.7 mV): some device of the inductor stacks leaves saturation there, which has not been
+  found yet.
+- The CI run took longer than the 60 minutes budgeted for this stage: calib 54 to 66 minutes a
+  corner against 35, dacsweep 23 to 26 minutes a run against 12 (`doc/bench_times.md`). The levers
+  used so far are in `doc/failures/calib_sim_time.rst`.
 
-Other limits of this first cut:
+Other limits:
 
-- For dacsweep, fmode, noise, thd and startup, `signoff` notes that an operating point converged
-  only by ngspice's transient fallback. Operating points of the same circuit run alone at tt, in
-  filter mode and in calibration at codes 0, 32 and 63, converged by gmin stepping; which run of
-  which corner needed the fallback has not been found yet.
-- A whole `make test` takes about 85 minutes on 8 cores (that run), against an aim of 30: a transient
-  of the whole circuit runs at about 0.2 s per simulated nanosecond on one core (a 400 ns piece of
-  the loop deck at tt, timed with two other runs on the machine), the calib bench runs a
-  search of 16.3 us on transistors at each corner (about 75 to 90 minutes each in that run), and
-  dacsweep runs 7.4 us at four corners and eight seeds.
-- startup_low reads 0.004 ns at fast: there the limiter already swings rail to rail on the tank's
-  noise, about 2 mV peak to peak differential, as soon as it is enabled, so the figure says nothing of the
-  oscillation's growth at that corner (`doc/failures/limiter_noise_at_fast.rst`).
-- In the startup bench's records of that run, read per 100 ns window, the swing overshoots to roughly 20 to 115 mV a side in the first
-  400 to 500 ns after enable, at every corner and both codes, before the regulator pulls it to its
-  settled value; the search's 48-cycle start wait (1.2 us) covers this, but no row judges it
-  (`doc/failures/amp_reg_start_overshoot.rst`).
+- At code 32 at tt the oscillation frequency moves by -0.10 % per mV of swing a side: a design
+  deck (not a project bench) stepped the replica's gate by 20 mV, and the swing went from 6.83 to
+  8.93 mV while the frequency went from 201.29 to 200.87 MHz (schematic, amp_reg of 8221b3f).
+- Operating points: amp_reg left cs, cq, om, sao, sbo, vbm and vbs to leakage in filter mode, and
+  noise at slow_cold fell back to ngspice's transient operating point. Small switches now hold them
+  in filter mode. In design runs of the top (codes 0, 13, 29, 32, 48, 53, 63, both modes, four
+  corners) two of 112 ops, both at slow_cold, still fall back
+  (`doc/failures/amp_reg_filter_mode_float.rst`).
+- The dummy on tn is the limiter's input side alone (`limiter_input`). Its small-signal input
+  capacitance with en high is 2.1 fF above the limiter's at tt (limiter bench, `dummy_c_err_ff`),
+  because the whole limiter's chain feeds back to its input at the trip point; with en low they
+  agree within 0.01 fF. In the oscillating loop the two loads give frequencies 0.04 % apart
+  (`doc/failures/calib_sim_time.rst`).
+- startup_low reads a few picoseconds: the limiter swings rail to rail on the tank's noise as soon
+  as it is enabled, so the figure says nothing of the oscillation's growth
+  (`doc/failures/limiter_noise_at_fast.rst`). The bench lists it as printed in ns.

@@ -1,21 +1,22 @@
-# Gyrator-C bandpass, 200 MHz: datasheet (first cut, schematic)
+# Gyrator-C bandpass, 200 MHz: datasheet
 
-Every figure on this page comes from the schematic (no layout is drawn yet). The run that made each
-figure is named in the README's table of results; the curves below name theirs.
+The figures on this page come from the CI run of e79fd9a named in the README, with the resonator
+core extracted from its layout and the other blocks schematic, except the curve, which names its
+own run.
 
 ## Function
 
-A second-order differential bandpass centred at 200 MHz, Q 2.54 to 2.63 over the four corners
-(fmode in the CI run of 7773e57, schematic), for the IF path of a
+A second-order differential bandpass centred at 200 MHz, Q 2.86 to 3.10 over the four corners
+(fmode, extracted core), for the IF path of a
 low-power receiver on IHP SG13G2. The inductor of the tank is a gyrator-C active inductor, so the
 centre moves with process, supply and temperature; a start-up search centres it:
 
 1. After reset, or on a rising `cal_start`, cal_ctrl raises `neg_en` and `lim_en`. The input
    switches open, the negative conductance and the amplitude regulator turn on, and the resonator
    grows from its own noise to about 10 mV a side.
-2. After 48 reference cycles, the limited oscillation on `osc_clk` is counted over 64 cycles of the
+2. After 32 reference cycles, the limited oscillation on `osc_clk` is counted over 64 cycles of the
    40 MHz reference (256 with `win_long`) at each trial code of a successive approximation, with
-   40 reference cycles of settling after each code change. The nearer of the result and its upper
+   4 reference cycles of settling after each code change. The nearer of the result and its upper
    neighbour is kept.
 3. `neg_en` and `lim_en` fall, the oscillator stops, and the filter runs at the kept code. `done`
    rises; `fail` rises instead, with the code back at 32, when a count is under a quarter of the
@@ -23,9 +24,9 @@ centre moves with process, supply and temperature; a start-up search centres it:
    disagree, or when the reference stops.
 
 The target count is one constant for every corner and chip: 200 MHz times the
-oscillation-to-filter ratio at tt (0.966: dacsweep's 193.1 MHz over fmode's 199.85 MHz at code 29,
-`signoff sim` at tt on the schematic), over 40 MHz, times the window length:
-309 for 64 cycles.
+oscillation-to-filter ratio at tt (0.980, from design runs at tt on the schematic after the n1
+cascode; calib reads 0.981 at its kept code on the extracted core), over 40 MHz, times the window
+length: 314 for 64 cycles.
 
 ## Pins of `gyrator_bpf`
 
@@ -59,11 +60,13 @@ oscillation-to-filter ratio at tt (0.966: dacsweep's 193.1 MHz over fmode's 199.
 ![Oscillation frequency against DAC code at four corners](dac_curve.png)
 
 Oscillation frequency against code, from the dacsweep bench (schematic, nominal devices) at the four
-corners of the run named in the README. Drawn by `tools/plot_datasheet.py` from that run's logs.
+corners of the CI run of 7773e57, before the range work and the layout. Drawn by
+`tools/plot_datasheet.py` from that run's logs. It has not been redrawn from the run of e79fd9a,
+whose range is 114.9 to 315.7 MHz at tt, 98.5 to 260.7 MHz at slow, 133.9 to 372.4 MHz at fast and
+101.7 to 275.0 MHz at slow_cold (extracted core).
 
-## Known limits of this cut
+## Known limits
 
-See the README's list: the centre after the search lands 3.05 % high at slow, the tuning range
-misses 250 MHz at the slow corners and passes 400 MHz at fast, the calibration swing falls to 4.1 mV
-a side at slow_cold, and the startup bench reads a 22 to 30 % per-cycle amplitude scatter against
-5 %.
+See the README's lists: the oscillation-to-filter ratio still moves 2.2 % from tt to slow, so the
+centre after the search reaches the 3 % limit there, and M1's current moves up to 2.6 % between the
+modes at slow_cold.
