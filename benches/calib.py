@@ -22,9 +22,20 @@ TARGET = 314
 
 LOOP_TIME = "25u"
 
-# The loop deck alone runs at reltol 1e-3, a later .option overriding sign-off's 1e-4. Over 1.5 us of
-# the loop at fast it took 39% less time, and the oscillation frequency moved by 0.015%.
+# The loop deck alone runs at reltol 1e-3 and with the trapezoidal rule at a 100 ps step ceiling,
+# later .options overriding sign-off's 1e-4 and gear. Over 1.5 us of the loop at fast, 1e-3 took 39%
+# less time and moved the oscillation frequency 0.015%; trap at 100 ps against gear at 50 ps is
+# measured in dacsweep's comment.
 LOOP_RELTOL = "1e-3"
+LOOP_METHOD = "trap"
+
+# The tank noise starts the oscillation and runs through the 32-cycle start wait (800 ns after reset
+# release) into the first count window; it is cut at NOISE_END, when the oscillation has grown at every
+# corner (startup_low and startup_high, at most 1000 ns from enable), and the search goes on noiseless.
+# trrandom sets a breakpoint at every sample even at zero gain, so the cut also moves its next sample
+# past the run (doc/failures/noise_breakpoints.rst). Counting on the noiseless oscillation leaves out
+# the count's jitter from the noise; startup prints the noise-on envelope variation beside amp_stable.
+NOISE_END = "1.5u"
 TSAMPLE = 497.3e-12  # tsample of osc_env
 
 
@@ -60,7 +71,7 @@ def oscillation_at(folder, code):
 FAILURE = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|doAnalyses"
                      r"|Unable to open input file|mismatched XSPICE/co-simulator")
 STOP = re.compile(r"^\s*\d+\s*:\s*condition met: stop\b")
-INTERRUPTED = re.compile(r"^\s*tran simulation interrupted\s*$")
+INTERRUPTED = re.compile(r"^\s*(tran )?simulation interrupted\s*$")
 
 
 def failures(log):
@@ -68,9 +79,9 @@ def failures(log):
 
     A transient halted by a met 'stop when' condition prints 'tran simulation interrupted' (after a
     blank line) below a 'doAnalyses:' line that repeats the last message of the operating-point
-    search, whatever it was.
-    That pair, and only right after a met condition, is the expected end of the loop deck; every
-    other 'doAnalyses:' line is a failure.
+    search, whatever it was. A resumed transient halted again prints 'simulation interrupted' below
+    'doAnalyses: pause requested'. Such a pair, and only right after a met condition, is the expected
+    halt of the loop deck; every other 'doAnalyses:' line is a failure.
     """
     lines = log.splitlines()
     bad = []
@@ -131,13 +142,19 @@ def decks(folder):
     loop = (f"* calibration loop\n{common}"
             f".include {ROOT}/benches/calib_loop.inc\n.include cal_ctrl.inc\n"
             f".param target={TARGET}\n.param sigma=SIGMA\n"
-            f".option reltol={LOOP_RELTOL}\n"
+            f".option reltol={LOOP_RELTOL} method={LOOP_METHOD}\n"
             ".control\n"
             "* only what the search and its read-out need: the whole circuit over 25 us fills memory\n"
             "save v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(negen) v(done) v(fail) v(xdut.tp) v(xdut.tn)\n"
+            f"stop when time gt {NOISE_END}\n"
+            f"tran 100p {LOOP_TIME} 0 100p\n"
+            "alter gnoise gain = 0\n"
+            "alter @vnoise[trrandom] = [ 2 1 0 0 0 ]\n"
+            "* delete all clears the met stop; the search's own stops are set again\n"
+            "delete all\n"
             "stop when v(done) gt 0.6\n"
             "stop when v(fail) gt 0.6\n"
-            f"tran 100p {LOOP_TIME} 0 50p\n"
+            "resume\n"
             "set wr_singlescale\nset wr_vecnames\n"
             "wrdata loop.txt v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(negen) v(done) v(fail) v(xdut.tp) v(xdut.tn)\n"
             "let last = length(time) - 1\n"

@@ -22,17 +22,23 @@ rb3 s3 c3 100
 rb4 s4 c4 100
 rb5 s5 c5 100
 
-* A 10 fC differential kick starts the oscillation with no noise source, so every code is measured
-* on the deterministic circuit. The noise source's sample steps would also cost a timestep each.
+* A 10 fC differential kick starts the oscillation with no noise: sigma stays 0, and the noise
+* source's sample time is set past the run, because trrandom sets a breakpoint at every sample even
+* at sigma 0 (a 497.3 ps sample made 30 % more timepoints; doc/failures/noise_breakpoints.rst).
 ikick xdut.tn xdut.tp pulse(0 10u 30n 100p 100p 1n 1)
+.param tsample=1
 
-* This deck alone runs at reltol 1e-3, which took 39% less time than sign-off's 1e-4 on the whole
-* oscillating circuit and moved its frequency by 0.015% (1.5 us of the calib loop at fast).
-.option reltol=1e-3
-
+* This deck alone runs at reltol 1e-3 and with the trapezoidal rule at a 100 ps step ceiling, later
+* .options overriding sign-off's 1e-4 and gear. Over start-up and codes 0 to 4 at tt (schematic
+* cells, extracted core), trap at 100 ps took 45 % less time than gear at 50 ps and read every code
+* within 0.002 % of it, code 63 within 0.006 %; gear at 100 ps read 0.8 % low at code 63. Against
+* trap at 20 ps both read 0.24 % low at code 63 at slow_cold (doc/failures/noise_breakpoints.rst). Against
+* sign-off's 1e-4, 1e-3 took 39 % less time and moved the frequency 0.015 % (1.5 us of the calib
+* loop at fast).
+.option reltol=1e-3 method=trap
 .control
 save v(xdut.tp) v(xdut.tn)
-tran 50p 6.12u 0 50p
+tran 100p 6.12u 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata dacsweep.txt v(xdut.tp) v(xdut.tn)

@@ -11,8 +11,9 @@ rsn sn inn 100
 
 
 * trrandom repeats for a given seed, so every run of a sample sees the same noise. The random
-* voltage is turned into the tank current by gnoise, sigma in amperes; a bench can end the noise by
-* altering gnoise. inoise only carries the AC probe current of the sizing runs. The sample time is
+* voltage is turned into the tank current by gnoise, sigma in amperes; a bench ends the noise by
+* altering gnoise's gain to zero and moving vnoise's next sample past the run, since trrandom sets a
+* breakpoint at every sample even at zero gain. inoise only carries the AC probe current of the sizing runs. The sample time is
 * kept off the 100 ps grid of the stimuli: a noise step at the instant of a source's edge stopped
 * the transient with a timestep too small.
 vnoise noise 0 dc 0 trrandom(2 {tsample} 0 {sigma*1e3} 0)

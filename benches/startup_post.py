@@ -9,10 +9,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-# Windows after enable. The noise is cut at 0.94 us (0.92 us after enable): amp_ripple_pct is read on
-# the quiet continuation, amp_ripple_noise_pct on the 300 ns before the cut.
-SETTLED = (1.2e-6, 1.5e-6)
-NOISY = (0.6e-6, 0.9e-6)
+# Windows after enable. The noise is cut at 1.14 us (1.12 us after enable): amp_ripple_noise_pct is
+# read on the 300 ns before the cut, past the start-up overshoot, and amp_ripple_pct on the quiet
+# continuation from 380 ns after the cut. The cut leaves the envelope where the noise had moved it. At
+# code 0 at slow_cold (startup bench, extracted core) the overshoot had settled 0.7 us after enable,
+# and the loop took about 330 ns after the cut to pull the envelope back within 1 %.
+SETTLED = (1.5e-6, 1.8e-6)
+NOISY = (0.8e-6, 1.1e-6)
 
 # Code step from 31 to 32 at STEP, noise cut at 0.4 us; the final value is the mean of the last 100 ns.
 STEP = 0.7e-6

@@ -172,6 +172,9 @@ names the run that covers it. Runs are the project's own benches under ``signoff
      - cal_ctrl's waits come from the settle bench (32 and 4 reference cycles, not 48 and 40), the
        dummy limiter is its input side alone, the loop and sweep decks run at reltol 1e-3, and
        dacsweep starts from a kick and steps every 80 ns (``doc/failures/calib_sim_time.rst``).
+       The oscillating decks then run the trapezoidal rule at a 100 ps step ceiling, which halved
+       their time, and no noise source sets breakpoints where the noise is off
+       (``doc/failures/noise_breakpoints.rst``).
      - the bench-time table in ``doc/bench_times.md`` from the final CI run.
    * - R15
      - The loss at n1 lifts the filter-mode peak above zero susceptance by about 1/(2 Q Qs), so the
@@ -198,8 +201,9 @@ names the run that covers it. Runs are the project's own benches under ``signoff
      - The pair's tails are three DAC units, so they scale with the code; the start-up margin at
        code 0 at slow is 1.37 on a design deck (two units gave 0.99, and the kicked oscillation
        died away, ``doc/failures/neg_gm_two_unit_tails.rst``).
-     - not covered in CI: the margin print read devices by name and failed on the extracted core
-       (``doc/failures/startup_margin_probe.rst``).
+     - startup prints ``margin63``, the pair's conductance over the tank's loss at code 63, at
+       every corner, read through replicas so that it runs on the extracted core; 1.37 at slow in
+       ``signoff sim`` of startup on the extracted core (``doc/failures/startup_margin_probe.rst``).
    * - R19
      - The first plan's simulation budget of 7 minutes a corner was ten times too low.
      - blocks

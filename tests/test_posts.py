@@ -50,7 +50,7 @@ class DacsweepTest(unittest.TestCase):
             dacsweep_post.per_code(t, tank)
 
 
-def start(enable_at=50e-9, swing_at=300e-9, period=5e-9, stop=1.6e-6, envelope=lambda t: 0.04, step=25e-12):
+def start(enable_at=50e-9, swing_at=300e-9, period=5e-9, stop=1.9e-6, envelope=lambda t: 0.04, step=25e-12):
     t = np.arange(0.0, stop, step)
     negen = np.where(t > enable_at, 1.2, 0.0)
     clock = np.where((t > swing_at) & (np.mod(t - swing_at, period) < period / 2), 1.2, 0.0)
@@ -170,6 +170,12 @@ class CalibFailureTest(unittest.TestCase):
                "Instance: a.xlogic.alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 17/0.\n"
                + self.STOPPED)
         self.assertEqual(len(calib.failures(log)), 2)
+
+    def test_halt_after_resume_is_no_failure(self):
+        log = (self.STOPPED.replace("v(done) > 0.6", "time > 1.5e-06").replace("code = 29\n", "")
+               + "13 : condition met: stop  when v(done) > 0.6\ndoAnalyses: pause requested\n\n"
+               "simulation interrupted\ncode = 29\n")
+        self.assertEqual(calib.failures(log), [])
 
     def test_one_condition_excuses_one_halt(self):
         log = self.STOPPED + "doAnalyses: Too many iterations without convergence\ntran simulation interrupted\n"

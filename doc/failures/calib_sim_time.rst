@@ -38,7 +38,8 @@ The dummy limiter on tn repeated every rail-to-rail edge of the real one, and ea
 timesteps. Its input side alone (``limiter_input``) gives the tank node the same load, within 0.04%
 in frequency, where no dummy at all moves it by 2.8%. A looser reltol in the loop deck alone halves
 the Newton work with the oscillation running and moves the frequency by 0.015%. The tank noise costs
-8%, and stays in the loop deck, where the search must work with it.
+8% there. It later went on only until 1.5 us, past the start wait
+(``doc/failures/noise_breakpoints.rst``).
 
 The waits of cal_ctrl were far longer than the circuit needs. In the settle bench (design runs at tt
 and slow_cold, schematic) the frequency is within 0.05% of its settled value 555 to 575 ns after the
