@@ -29,7 +29,7 @@ def main():
     axes.axhline(200, color="grey", linewidth=0.8, linestyle="--")
     axes.set_xlabel("DAC code")
     axes.set_ylabel("oscillation frequency (MHz)")
-    axes.set_title("dacsweep, schematic, nominal devices")
+    axes.set_title("dacsweep, extracted core, nominal devices")
     axes.grid(True, linewidth=0.3)
     axes.legend()
     figure.tight_layout()

@@ -25,51 +25,57 @@ regulator and the limiter off.
 The core's rows and every system bench come from the extracted core (Magic, capacitance only, on
 the layout of `layout/core.tcl`); all other blocks are schematic. All figures come from one run,
 `.ci/run` (that is, `make test`, `signoff run signoff/core.toml` and `signoff run
-signoff/gyrator_bpf.toml`) in a fresh clone of commit e79fd9a with an empty HOME, on 2026-12-24, 8
-cores. Values are copied from that run's `build/signoff/gyrator_bpf/spec/values.csv`; the rows from
-tails_off down are the project's own (see `doc/design_review.rst`, S1 to S3), the others are the
-specification's. signoff/core.toml ended `SIGNOFF PASS` (DRC, LVS, the core's power row at 167.4 uW
-and the layout fault). The sign-off of gyrator_bpf ended `SIGNOFF FAIL` after 90 minutes: every startup run stopped with
-an ngspice error, because the bench read the pair's devices by name and the extracted core has none,
-so startup_low, startup_high and amp_stable got no figure. That probe is now out of the bench; the
-startup rows have not been rerun since (`signoff/pending`, startup-margin). The
-startup rows (startup_low, startup_high, amp_stable) were met at the four crossings on the
-schematic (`doc/crossings.md`).
+signoff/gyrator_bpf.toml`) in a fresh clone of commit 852f03d with an empty HOME, on 2026-12-25, 8
+cores, which took 45 minutes. Values are copied from that run's
+`build/signoff/gyrator_bpf/spec/values.csv`; the rows from tails_off down are the project's own (see
+`doc/design_review.rst`, S1 to S3), the others are the specification's. signoff/core.toml ended
+`SIGNOFF PASS` (DRC, LVS, the core's power row and the layout fault), and signoff/gyrator_bpf.toml
+ended `SIGNOFF OPEN`: every item that failed stands in `signoff/pending`. The oscillation
+frequencies read about 0.1 % low at 180 MHz and 0.24 % low at 275 MHz, the step error of the
+transient (`doc/failures/noise_breakpoints.rst`).
 
 | Row | Limit | tt | slow | fast | slow_cold | Mismatch, 8 seeds at tt | Status |
 |---|---|---|---|---|---|---|---|
 | main_tt | ≤ 3 % | 0.6 | – | – | – | – | met |
-| main | ≤ 3 % | 0.6 | 3 | 0.35 | 0.6 | – | met |
-| dac_low | ≤ 160 MHz | 114.9 | 98.55 | 133.9 | 101.7 | – | met |
+| main | ≤ 3 % | 0.6 | 1.45 | 0.35 | 0.6 | – | met |
+| dac_low | ≤ 160 MHz | 114.9 | 98.54 | 133.8 | 101.7 | – | met |
 | dac_low_mismatch | ≤ 160 MHz | – | – | – | – | 112.7 to 118.6 | met |
-| dac_high | ≥ 250 MHz | 315.7 | 260.7 | 372.4 | 275 | – | met |
-| dac_high_mismatch | ≥ 250 MHz | – | – | – | – | 309.5 to 325.1 | met |
-| dac_step | ≤ 2.5 % | 2.037 | 2.02 | 1.98 | 2.221 | – | met |
-| dac_step_mismatch | ≤ 2.5 % | – | – | – | – | 1.985 to 2.174 | met |
-| osc_ceiling | ≤ 400 MHz | 315.7 | 260.7 | 372.4 | 275 | – | met |
-| osc_ceiling_mismatch | ≤ 400 MHz | – | – | – | – | 309.5 to 325.1 | met |
+| dac_high | ≥ 250 MHz | 315.5 | 260.5 | 372.1 | 274.9 | – | met |
+| dac_high_mismatch | ≥ 250 MHz | – | – | – | – | 309.3 to 324.9 | met |
+| dac_step | ≤ 2.5 % | 2.042 | 2.004 | 1.979 | 2.217 | – | met |
+| dac_step_mismatch | ≤ 2.5 % | – | – | – | – | 1.994 to 2.161 | met |
+| osc_ceiling | ≤ 400 MHz | 315.5 | 260.5 | 372.1 | 274.9 | – | met |
+| osc_ceiling_mismatch | ≤ 400 MHz | – | – | – | – | 309.3 to 324.9 | met |
 | q | ≥ 2, ≤ 4.5 | 2.973 | 2.941 | 2.86 | 3.103 | – | met |
 | stable | ≥ 40 dB | 102.4 | 104.6 | 100.7 | 103.3 | – | met |
 | noise | ≤ 50 nV/rtHz | 32.53 | 33.3 | 31.19 | 31.64 | – | met |
 | thd | ≤ 2 % | 0.224 | 0.142 | 0.2751 | 0.2183 | – | met |
-| startup_low | ≤ 1000 ns | – | – | – | – | – | incomplete (0 of 4) |
-| startup_high | ≤ 1000 ns | – | – | – | – | – | incomplete (0 of 4) |
-| amp_stable | ≤ 5 % | – | – | – | – | – | incomplete (0 of 4) |
+| startup_low | ≤ 1000 ns | 0.005494 | 0.005556 | 0.005421 | 0.005571 | – | met |
+| startup_high | ≤ 1000 ns | 324.2 | 243.2 | 351.8 | 357.1 | – | met |
+| amp_stable | ≤ 5 % | 0.1629 | 0.6084 | 0.03342 | 1.61 | – | met |
 | power | ≤ 450 uW | 373.7 | – | – | – | – | met |
 | bias_start | ≤ 5 us | 1.032 | 1.587 | 0.9314 | 1.407 | – | met |
 | tails_off | ≤ 1 uA | 0.008449 | 0.02461 | 0.01025 | 0.0003338 | – | met |
-| cal_swing_low | ≥ 5 mV | 6.917 | 5.971 | 7.024 | 5.046 | – | met |
-| cal_swing_high | ≤ 20 mV | 7.044 | 7.403 | 7.314 | 5.338 | – | met |
-| cal_swing_low_mismatch | ≥ 5 mV | – | – | – | – | 6.53 to 8.421 | met |
-| cal_swing_high_mismatch | ≤ 20 mV | – | – | – | – | 6.663 to 8.659 | met |
+| cal_swing_low | ≥ 5 mV | 6.919 | 5.973 | 7.026 | 5.057 | – | met |
+| cal_swing_high | ≤ 20 mV | 7.044 | 7.403 | 7.308 | 5.338 | – | met |
+| cal_swing_low_mismatch | ≥ 5 mV | – | – | – | – | 6.536 to 8.422 | met |
+| cal_swing_high_mismatch | ≤ 20 mV | – | – | – | – | 6.664 to 8.648 | met |
 | search_fail | ≤ 0 | 0 | 0 | 0 | 0 | – | met |
 
 The loop (calib bench: the whole circuit on transistors, cal_ctrl co-simulated in Icarus, 64-cycle
-windows, one target count of 314 at every corner) kept code 30 at tt, 42 at slow, 21 at fast and 38
-at slow_cold, with done and no fail, 11.44 us after reset; the filter-mode centres at those codes
-are 201.2, 206.0, 200.7 and 201.2 MHz, and the oscillation-to-filter ratios 0.981, 0.959, 0.982 and
-0.977. At slow the centre error reads 3 %, at its limit, because the ratio there is 2.2 % under
-tt's, which sets the target.
+windows, one target count of 314 at every corner, the tank noise on for the first 1.5 us) kept code
+30 at tt, 41 at slow, 21 at fast and 38 at slow_cold, with done and no fail, 11.44 us after reset.
+The filter-mode centres at those codes are 201.2, 202.9, 200.7 and 201.2 MHz, and the
+oscillation-to-filter ratios 0.981, 0.959, 0.982 and 0.978. The ratio at slow is still 2.2 % under
+tt's, which sets the target. The run of e79fd9a, with gear at 50 ps and the noise on through every
+count window, kept 42 at slow and read 3.0 %, so at slow main sits between two codes, one of them
+at its limit.
+
+The startup bench prints the start-up margin at code 63, the pair's conductance over the tank's
+loss at the calibration operating point: 1.79 at tt, 1.37 at slow, 1.96 at fast and 1.70 at
+slow_cold. amp_stable is read on the noiseless continuation; with the noise on, the envelope varies
+by 26.4, 32.1, 27.1 and 36.9 % (amp_ripple_noise_pct, same order). After a code step from 31 to 32
+the envelope overshoots by 5.1 to 8.2 % and is back within 2 % after 42 to 81 ns.
 
 Not run: the model rows (centre, centre_mismatch, centre_stretch, model_match), the logic rows
 (logic_bench, logic_reset) and the flow rows, whose parts are not built; the limiter and sf_out
@@ -79,7 +85,7 @@ Bench times of that run are in `doc/bench_times.md`, the crossings in `doc/cross
 (schematic) and the spread by corner factor in `doc/spread.md` (schematic).
 
 The datasheet is `doc/datasheet.md`. Its curve of the oscillation frequency against code
-(`doc/dac_curve.png`) still comes from the schematic run of 7773e57 and has not been redrawn.
+(`doc/dac_curve.png`) comes from the dacsweep runs of the same CI run (extracted core).
 
 ## Layout of the project
 
@@ -103,7 +109,7 @@ schematics are edited directly.
 ## Building and testing
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic, KLayout's Python module (for the layout picture), ngspice 45 with OSDI, Icarus
-Verilog with its ngspice co-simulation library, Yosys, Python 3 with NumPy, and `signoff`, the
+Verilog with its ngspice co-simulation library, Yosys, Python 3 with NumPy (and Matplotlib for `tools/plot_datasheet.py`, outside CI), and `signoff`, the
 sign-off command of this machine. `signoff` judges the project; its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`.
@@ -137,17 +143,18 @@ Everything below stands in `signoff/pending` with its reason.
 Goals of the plan that are not met yet, also in `signoff/pending` (no row of the specification
 judges them):
 
-- The oscillation-to-filter ratio at the kept code is 0.981 at tt, 0.959 at slow and 0.977 at
-  slow_cold (calib), 2.2 % apart at slow against the plan's 1 %, so main holds at slow only at its
-  limit. g(n1) is 8.4 uS at tt, above the 6 uS aimed at (fmode's qs 12.9 to 16.5 against about 20).
+- The oscillation-to-filter ratio at the kept code is 0.981 at tt, 0.959 at slow and 0.978 at
+  slow_cold (calib), 2.2 % apart at slow against the plan's 1 %, so main at slow lands at 1.45 % or
+  at its limit, depending on the code kept. g(n1) is 8.4 uS at tt, above the 6 uS aimed at (fmode's qs 12.9 to 16.5 against about 20).
 - M1's current moves 0.58 % at tt, 1.06 % at slow and 2.58 % at slow_cold between the modes
   (fmode's m1_shift_pct) against 0.5 %, and 1.5 to 3.0 % at three of the four crossings
   (`doc/crossings.md`). fmode's smallest headroom, margin_mv, is negative at slow (-35.7 mV) and
   fast (-7.7 mV): some device of the inductor stacks leaves saturation there, which has not been
   found yet.
-- The CI run took longer than the 60 minutes budgeted for this stage: calib 54 to 66 minutes a
-  corner against 35, dacsweep 23 to 26 minutes a run against 12 (`doc/bench_times.md`). The levers
-  used so far are in `doc/failures/calib_sim_time.rst`.
+- calib at fast took 39.4 minutes in the CI run, against a budget of 35 minutes a corner (the
+  other corners 27.1 to 30.8, dacsweep 9.6 to 10.9 a run, the whole run 45 minutes;
+  `doc/bench_times.md`). The levers used so far are in `doc/failures/calib_sim_time.rst` and
+  `doc/failures/noise_breakpoints.rst`.
 
 Other limits:
 
@@ -164,6 +171,8 @@ Other limits:
   because the whole limiter's chain feeds back to its input at the trip point; with en low they
   agree within 0.01 fF. In the oscillating loop the two loads give frequencies 0.04 % apart
   (`doc/failures/calib_sim_time.rst`).
+- The calib loop counts on the noiseless oscillation once the noise is cut at 1.5 us, so the
+  count's jitter from the tank noise is not in the bench (`doc/failures/noise_breakpoints.rst`).
 - startup_low reads a few picoseconds: the limiter swings rail to rail on the tank's noise as soon
   as it is enabled, so the figure says nothing of the oscillation's growth
   (`doc/failures/limiter_noise_at_fast.rst`). The bench lists it as printed in ns.

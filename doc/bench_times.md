@@ -1,19 +1,26 @@
 # Bench times
 
-Minutes of each bench run in the CI run of e79fd9a (`.ci/run` in a fresh clone, 8 cores, eight runs
-at a time, extracted core), from its run folders, written by `python3 tools/bench_times.py
-build/signoff/gyrator_bpf`. A run starts when sign-off writes its command line and ends with the last
-file written in its folder; the samples column is the longest of the eight mismatch runs at tt.
-Runs that sign-off made for the planted fault are not in the table, and runs still going when the
-table was written (startup, power, bias) read short.
+Minutes of each bench run in the CI run of 852f03d (`.ci/run` in a fresh clone with an empty HOME,
+8 cores, eight runs at a time, extracted core), from its run folders, written by `python3
+tools/bench_times.py build/signoff/gyrator_bpf` after the run had ended. A run starts when sign-off
+writes its command line and ends with the last file written in its folder; the samples column is
+the longest of the eight mismatch runs at tt. Runs that sign-off made for the planted fault are not
+in the table. The whole CI run took 45 minutes.
 
 | Bench | fast | slow | slow_cold | tt | tt samples |
 |---|---|---|---|---|---|
 | bias | 0.0 | 0.0 | 0.0 | 0.0 | – |
-| calib | 65.5 | 54.1 | 54.5 | 57.9 | – |
-| dacsweep | 25.5 | 23.0 | 22.8 | 24.1 | 26.0 |
-| fmode | 3.3 | 3.8 | 3.8 | 3.6 | – |
-| noise | 0.4 | 0.3 | 0.5 | 0.4 | – |
-| power | – | – | – | 0.7 | – |
-| startup | 18.8 | 19.4 | 16.6 | 18.4 | – |
-| thd | 4.0 | 4.5 | 4.6 | 4.3 | – |
+| calib | 39.4 | 27.1 | 28.3 | 30.8 | – |
+| dacsweep | 10.9 | 9.9 | 10.1 | 10.5 | 9.6 |
+| fmode | 3.4 | 3.0 | 3.6 | 3.1 | – |
+| noise | 0.3 | 0.4 | 0.5 | 0.4 | – |
+| power | – | – | – | 0.9 | – |
+| startup | 12.2 | 11.3 | 11.1 | 11.9 | – |
+| thd | 3.7 | 4.4 | 4.8 | 4.5 | – |
+
+calib at fast is over its budget of 35 minutes a corner (`signoff/pending`, ci-time). The loop deck
+there takes 13,800 to 15,300 timepoints a microsecond once the noise is cut (`signoff sim` of calib
+at fast), where the dacsweep deck held at code 32 at fast takes 10,200 at the same step ceiling, and most of the extra short steps fall just after the tank's
+rising zero crossing. Raising the delay of the logic's input bridges from 2 ps to 100 ps left the
+count and the time unchanged (3 us of the loop deck at fast, 683 s and 687 s), so the logic's input
+events are not the cause; what sets these steps is not found yet.

@@ -1,6 +1,6 @@
 # Gyrator-C bandpass, 200 MHz: datasheet
 
-The figures on this page come from the CI run of e79fd9a named in the README, with the resonator
+The figures on this page come from the CI run of 852f03d named in the README, with the resonator
 core extracted from its layout and the other blocks schematic, except the curve, which names its
 own run.
 
@@ -59,14 +59,14 @@ length: 314 for 64 cycles.
 
 ![Oscillation frequency against DAC code at four corners](dac_curve.png)
 
-Oscillation frequency against code, from the dacsweep bench (schematic, nominal devices) at the four
-corners of the CI run of 7773e57, before the range work and the layout. Drawn by
-`tools/plot_datasheet.py` from that run's logs. It has not been redrawn from the run of e79fd9a,
-whose range is 114.9 to 315.7 MHz at tt, 98.5 to 260.7 MHz at slow, 133.9 to 372.4 MHz at fast and
-101.7 to 275.0 MHz at slow_cold (extracted core).
+Oscillation frequency against code, from the dacsweep bench (extracted core, nominal devices) at the
+four corners of the CI run of 852f03d, drawn by `tools/plot_datasheet.py` from that run's logs. The
+range is 114.9 to 315.5 MHz at tt, 98.5 to 260.5 MHz at slow, 133.8 to 372.1 MHz at fast and 101.7
+to 274.9 MHz at slow_cold. The transient reads these about 0.1 % low at 180 MHz and 0.24 % low at
+275 MHz (step error, `doc/failures/noise_breakpoints.rst`).
 
 ## Known limits
 
 See the README's lists: the oscillation-to-filter ratio still moves 2.2 % from tt to slow, so the
-centre after the search reaches the 3 % limit there, and M1's current moves up to 2.6 % between the
-modes at slow_cold.
+centre after the search at slow lands at 1.45 % or at the 3 % limit depending on the code kept, and
+M1's current moves up to 2.6 % between the modes at slow_cold.
