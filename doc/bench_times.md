@@ -20,7 +20,19 @@ in the table. The whole CI run took 45 minutes.
 
 calib at fast is over its budget of 35 minutes a corner (`signoff/pending`, ci-time). The loop deck
 there takes 13,800 to 15,300 timepoints a microsecond once the noise is cut (`signoff sim` of calib
-at fast), where the dacsweep deck held at code 32 at fast takes 10,200 at the same step ceiling, and most of the extra short steps fall just after the tank's
-rising zero crossing. Raising the delay of the logic's input bridges from 2 ps to 100 ps left the
-count and the time unchanged (3 us of the loop deck at fast, 683 s and 687 s), so the logic's input
-events are not the cause; what sets these steps is not found yet.
+at fast), where the dacsweep deck held at code 32 at fast takes 10,200 at the same step ceiling.
+Copies of the loop deck at fast, run to 2.1 us and counted from 1.6 us, separate the cause:
+
+| Loop deck | Timepoints a microsecond | Seconds |
+|---|---|---|
+| as in calib | 15,728 | 490 |
+| logic's osc_clk input tied low | 15,702 | 481 |
+| reference from its source, no kit buffer | 15,280 | 479 |
+| logic's outputs on resistors, code and enables from sources | 15,694 | 440 |
+| 100 Ohm between the logic's outputs and the circuit | 15,730 | 433 |
+| no logic, code and enables from sources | 10,732 | 273 |
+
+So the extra steps come with the co-simulated logic itself, not with the osc_clk input, its output
+drive or the reference buffer. Raising the delay of the logic's input bridges from 2 ps to 100 ps
+also left the count and the time unchanged (3 us of the loop deck, 683 s and 687 s). How the
+co-simulation shortens the steps is not found yet.
