@@ -12,7 +12,7 @@ import measure  # noqa: E402
 # Windows after enable. The noise is cut at 1.14 us (1.12 us after enable): amp_ripple_noise_pct is
 # read on the 300 ns before the cut, past the start-up overshoot, and amp_ripple_pct on the quiet
 # continuation from 380 ns after the cut. The cut leaves the envelope where the noise had moved it. At
-# code 0 at slow_cold (startup bench, extracted core) the overshoot had settled 0.7 us after enable,
+# code 0 at slow_cold (signoff sim of startup, extracted core) the overshoot had settled 0.7 us after enable,
 # and the loop took about 330 ns after the cut to pull the envelope back within 1 %.
 SETTLED = (1.5e-6, 1.8e-6)
 NOISY = (0.8e-6, 1.1e-6)

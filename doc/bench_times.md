@@ -21,7 +21,8 @@ in the table. The whole CI run took 45 minutes.
 calib at fast is over its budget of 35 minutes a corner (`signoff/pending`, ci-time). The loop deck
 there takes 13,800 to 15,300 timepoints a microsecond once the noise is cut (`signoff sim` of calib
 at fast), where the dacsweep deck held at code 32 at fast takes 10,200 at the same step ceiling.
-Copies of the loop deck at fast, run to 2.1 us and counted from 1.6 us, separate the cause:
+Copies of the loop deck at fast (extracted core, design runs three at a time), run to 2.1 us and
+counted from 1.6 us, separate the cause:
 
 | Loop deck | Timepoints a microsecond | Seconds |
 |---|---|---|
