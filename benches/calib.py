@@ -189,7 +189,10 @@ def main():
     centres = {}
     for trial in (code, code + 1 if code < 63 else code - 1):
         ac = (f"* filter mode at code {trial}\n{common}.include {ROOT}/benches/filter_env.inc\n"
-              f".param code={trial}\n.include {ROOT}/benches/centre.inc\n.end\n")
+              f".param code={trial}\n.include {ROOT}/benches/centre.inc\n")
+        if trial == code:
+            ac += f".include {ROOT}/benches/response.inc\n"
+        ac += ".end\n"
         centres[trial] = value(simulate(f"ac{trial}", ac, folder), "fc_mhz")
     centre = centres[code]
     oscillation = oscillation_at(folder, code) / 1e6

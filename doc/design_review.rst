@@ -25,8 +25,10 @@ names the run that covers it. Runs are the project's own benches under ``signoff
      - amp_reg holds the tank near 10 mV a side through the triode device between the pair's
        sources. The limiter resolves that swing and the input switch opens in calibration.
      - startup prints the regulated swing at codes 0 and 63 (``amp_code0_mv``, ``amp_code63_mv``);
-       dacsweep prints the smallest and largest swing over the 64 codes. The ratio over codes is the
-       model bench's, which is not built yet.
+       dacsweep prints the smallest and largest swing over the 64 codes. The model bench measures
+       the oscillation-to-filter ratio at eight codes at every corner and seed and prints it at
+       codes 0, 32 and 63 (``ratio_0``, ``ratio_32``, ``ratio_63``); model_match checks the
+       interpolated ratio at three more codes against the transistors (row model_match).
    * - R2
      - M2's current is pinned to J1, so any difference between the pair's PMOS sources and its tails
        flows into M1, in calibration only, and moves the oscillation about 2% per microampere.
@@ -43,7 +45,9 @@ names the run that covers it. Runs are the project's own benches under ``signoff
      - risks main rows
      - 64-cycle windows on transistors, the ratio budget 1.0%.
      - calib prints the kept code, the centre step to its neighbour (``step_pct``) and the error,
-       at the four corners.
+       at the four corners (rows main_tt and main). The model bench runs the 256-cycle window on
+       the model built from the same corner's transistor curves (rows centre, centre_mismatch and
+       the stretch row centre_stretch).
    * - R4
      - At slow_cold n1 sits higher than planned, leaving M2 little headroom, and a DC-coupled
        follower's output falls to about 0.1 V.
@@ -71,9 +75,16 @@ names the run that covers it. Runs are the project's own benches under ``signoff
      - cal_ctrl holds the neighbour in range, fails at the ends beyond half a step, on a count under
        a quarter of the target, on a kept count more than a step away, when the two final counts
        differ by more than a sixteenth (a count taken while the oscillation was collapsing) and when
-       the reference stops, and cal_start reopens the clock gate.
-     - calib reaches the normal search only; the other cases belong to the logic bench, which is
-       not built yet.
+       the reference stops, and cal_start reopens the clock gate. A reference that stops outside
+       a window is caught by a watchdog in the oscillator domain (63 of its edges without a
+       reference toggle), because count_clear holds the counter there.
+     - The logic bench (``benches/logic_tb.sv``, row logic_bench) runs every case on the model:
+       targets at half the count of code 0 and twice that of code 63, no osc_clk, osc_clk stopping
+       in a window and in a settle wait, clk_ref stopping in a short and a long window and in the
+       start and settle waits, reset in a window, cal_start repeated after done and after fail,
+       and normal searches with both window lengths, each count checked against the model. The
+       reset test (``benches/reset_tb.sv``, row logic_reset) checks every output bit for X and Z.
+       calib runs the normal search on transistors.
    * - R8
      - The trim search of the filter benches can land on another code than the loop, and the power
        bench read vdda only.

@@ -4,7 +4,8 @@
 // oscillation over a window of reference cycles at each trial code, and runs a successive
 // approximation from the MSB that keeps a bit when the count does not exceed the target. The
 // nearer of the result and its upper neighbour is kept, then the oscillator is switched off and
-// done rises, or fail rises with the code back at 32 when the counts make no sense.
+// done rises, or fail rises with the code back at 32 when the counts make no sense or the reference
+// stops.
 module cal_ctrl #(
     // Waits from the settle bench: the frequency is within 0.01 % of its final value 650 ns after
     // the enable, and within 0.06 % 110 ns after a step of 16 codes, at tt and slow_cold.
@@ -70,6 +71,13 @@ module cal_ctrl #(
 
   assign start_pulse = start_sync & ~start_last;
 
+  // Reference toggle, watched from the oscillator domain
+  logic ref_toggle;
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) ref_toggle <= 1'b0;
+    else ref_toggle <= ~ref_toggle;
+
   // Reference clock gate
   logic clk_gated;
 
@@ -115,6 +123,34 @@ module cal_ctrl #(
 
   assign count = {count_high, count_low};
 
+  // Reference watchdog
+  // A reference that stops outside a window leaves count_clear high, which holds ref_lost in
+  // reset, so the oscillator domain also counts its own edges since the last reference toggle it
+  // saw. 63 edges are 157 ns at 400 MHz, six reference cycles. Only reset and a new start clear
+  // it. neg_en_q is static whenever the watchdog can fire, because its clock has stopped then.
+  logic       watch_clear;
+  logic       watch_rst_n;
+  logic [1:0] toggle_sync;
+  logic       toggle_last;
+  logic [5:0] since_toggle;
+  logic       ref_stalled;
+
+  assign watch_rst_n = ~watch_clear;
+
+  always_ff @(posedge osc_clk or negedge watch_rst_n)
+    if (!watch_rst_n) begin
+      toggle_sync <= '0;
+      toggle_last <= 1'b0;
+      since_toggle <= '0;
+      ref_stalled <= 1'b0;
+    end else begin
+      toggle_sync <= {toggle_sync[0], ref_toggle};
+      toggle_last <= toggle_sync[1];
+      if (toggle_sync[1] != toggle_last) since_toggle <= '0;
+      else if (!(&since_toggle)) since_toggle <= since_toggle + 6'd1;
+      if ((&since_toggle) && neg_en_q) ref_stalled <= 1'b1;
+    end
+
   // Back into the reference domain
   // The synchroniser is cleared at each start because it stays frozen at 1 while the gate is
   // shut after a stopped reference.
@@ -128,17 +164,20 @@ module cal_ctrl #(
       lost_meta <= 1'b0;
       lost_sync <= 1'b0;
     end else begin
-      lost_meta <= ref_lost;
+      lost_meta <= ref_lost | ref_stalled;
       lost_sync <= lost_meta;
     end
 
   // Outputs
-  // ref_lost overrides the registers because it comes from a reference clock that has stopped.
-  assign code = ref_lost ? CODE_RESET : code_q;
-  assign neg_en = neg_en_q & ~ref_lost;
-  assign lim_en = lim_en_q & ~ref_lost;
-  assign done = done_q & ~ref_lost;
-  assign fail = fail_q | ref_lost;
+  // A stopped reference overrides the registers because they are clocked by it.
+  logic ref_stopped;
+
+  assign ref_stopped = ref_lost | ref_stalled;
+  assign code = ref_stopped ? CODE_RESET : code_q;
+  assign neg_en = neg_en_q & ~ref_stopped;
+  assign lim_en = lim_en_q & ~ref_stopped;
+  assign done = done_q & ~ref_stopped;
+  assign fail = fail_q | ref_stopped;
 
   // Count checks
   logic too_low, accept;
@@ -298,6 +337,11 @@ module cal_ctrl #(
         default: ;
       endcase
     end
+
+  // Watchdog clear, one reference cycle at each start
+  always_ff @(posedge clk_gated or negedge rst_n)
+    if (!rst_n) watch_clear <= 1'b1;
+    else watch_clear <= start_pulse || state == BEGIN;
 
 endmodule
 

@@ -96,7 +96,9 @@ The datasheet is `doc/datasheet.md`. Its curve of the oscillation frequency agai
 | `layout/core.tcl` | the core's layout, drawn in batch Magic with the kit's device generators |
 | `spice/gyrator_bpf.spice` | the top: core, tank, input network, bias, regulator, limiters, followers, kit buffers |
 | `rtl/cal_ctrl.sv` | the start-up search |
-| `benches/` | ngspice decks, the calib command bench, post scripts and `measure.py` |
+| `model/` | the real-number model of the bandpass as cal_ctrl sees it, and the top that runs the search on it |
+| `benches/` | ngspice decks, the calib and model command benches, post scripts and their measurement code (`measure.py`, `model_curves.py`), the logic bench and the reset test |
+| `flow/` | the script and settings that take cal_ctrl through the kit's stock OpenROAD flow |
 | `signoff/` | the sign-off configurations (the bandpass, and the drawn core on its own), the locked limits and the open items (`pending`) |
 | `tests/` | unit tests of the measurements, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `tools/` | the netlist check run by `make`, the scripts that type out the generated schematics, the layout picture script, the spread run and the bench-time table |
