@@ -23,21 +23,27 @@ regulator and the limiter off.
 ## Results
 
 The core's rows and every system bench come from the extracted core (Magic, capacitance only, on
-the layout of `layout/core.tcl`); all other blocks are schematic. All figures come from one run,
-`.ci/run` (that is, `make test`, `signoff run signoff/core.toml` and `signoff run
-signoff/gyrator_bpf.toml`) in a fresh clone of commit 852f03d with an empty HOME, on 2026-12-25, 8
-cores, which took 45 minutes. Values are copied from that run's
-`build/signoff/gyrator_bpf/spec/values.csv`; the rows from tails_off down are the project's own (see
-`doc/design_review.rst`, S1 to S3), the others are the specification's. signoff/core.toml ended
-`SIGNOFF PASS` (DRC, LVS, the core's power row and the layout fault), and signoff/gyrator_bpf.toml
-ended `SIGNOFF OPEN`: every item that failed stands in `signoff/pending`. The oscillation
-frequencies read about 0.1 % low at 180 MHz and 0.24 % low at 275 MHz, the step error of the
-transient (`doc/failures/noise_breakpoints.rst`).
+the layout of `layout/core.tcl`); all other blocks are schematic. The model rows come from the
+real-number model, fed at each corner and seed with curves from transistor runs of the extracted
+core; the logic rows from Icarus; the flow rows from cal_ctrl routed in the kit's stock OpenROAD
+flow. All figures come from one run, `.ci/run` (that is, `make test`, `signoff run
+signoff/core.toml` and `signoff run signoff/gyrator_bpf.toml`) in a fresh clone of commit
+8acb9cc with an empty HOME, on 2026-12-25, 8 cores, which took 57 minutes. The table
+is printed by `tools/datasheet_table.py --status` from that run's
+`build/signoff/gyrator_bpf/spec/values.csv`; the rows from tails_off down are the project's own
+(see `doc/design_review.rst`, S1 to S3), the others are the specification's. Both
+signoff/core.toml (DRC, LVS, the core's power row and the layout fault) and signoff/gyrator_bpf.toml
+(every row, and the three planted faults) ended `SIGNOFF PASS`. The oscillation frequencies read
+about 0.1 % low at 180 MHz and 0.24 % low at 275 MHz, the step error of the transient
+(`doc/failures/noise_breakpoints.rst`).
 
 | Row | Limit | tt | slow | fast | slow_cold | Mismatch, 8 seeds at tt | Status |
 |---|---|---|---|---|---|---|---|
 | main_tt | ≤ 3 % | 0.6 | – | – | – | – | met |
 | main | ≤ 3 % | 0.6 | 1.45 | 0.35 | 0.6 | – | met |
+| centre | ≤ 3 % | 0.6091 | 1.47 | 0.3647 | 0.611 | – | met |
+| centre_mismatch | ≤ 3 % | – | – | – | – | 0.03865 to 1.016 | met |
+| centre_stretch | ≤ 1.5 % | 0.6091 | 1.47 | 0.3647 | 0.611 | – | met (stretch) |
 | dac_low | ≤ 160 MHz | 114.9 | 98.54 | 133.8 | 101.7 | – | met |
 | dac_low_mismatch | ≤ 160 MHz | – | – | – | – | 112.7 to 118.6 | met |
 | dac_high | ≥ 250 MHz | 315.5 | 260.5 | 372.1 | 274.9 | – | met |
@@ -46,7 +52,7 @@ transient (`doc/failures/noise_breakpoints.rst`).
 | dac_step_mismatch | ≤ 2.5 % | – | – | – | – | 1.994 to 2.161 | met |
 | osc_ceiling | ≤ 400 MHz | 315.5 | 260.5 | 372.1 | 274.9 | – | met |
 | osc_ceiling_mismatch | ≤ 400 MHz | – | – | – | – | 309.3 to 324.9 | met |
-| q | ≥ 2, ≤ 4.5 | 2.973 | 2.941 | 2.86 | 3.103 | – | met |
+| q | ≥ 2 ≤ 4.5 | 2.973 | 2.941 | 2.86 | 3.103 | – | met |
 | stable | ≥ 40 dB | 102.4 | 104.6 | 100.7 | 103.3 | – | met |
 | noise | ≤ 50 nV/rtHz | 32.53 | 33.3 | 31.19 | 31.64 | – | met |
 | thd | ≤ 2 % | 0.224 | 0.142 | 0.2751 | 0.2183 | – | met |
@@ -55,6 +61,13 @@ transient (`doc/failures/noise_breakpoints.rst`).
 | amp_stable | ≤ 5 % | 0.1629 | 0.6084 | 0.03342 | 1.61 | – | met |
 | power | ≤ 450 uW | 373.7 | – | – | – | – | met |
 | bias_start | ≤ 5 us | 1.032 | 1.587 | 0.9314 | 1.407 | – | met |
+| model_match | ≤ 1 % | 0.03878 | 0.02924 | 0.08163 | 0.05453 | – | met |
+| logic_bench | ≤ 0 | 0 | – | – | – | – | met |
+| logic_reset | ≤ 0 | 0 | – | – | – | – | met |
+| flow_setup | ≥ 0 ns | 0.5364 | – | – | – | – | met |
+| flow_hold | ≥ 0 ns | 0.0665 | – | – | – | – | met |
+| flow_drc | ≤ 0 | 0 | – | – | – | – | met |
+| flow_clock | ≥ 400 MHz | 400 | – | – | – | – | met |
 | tails_off | ≤ 1 uA | 0.008449 | 0.02461 | 0.01025 | 0.0003338 | – | met |
 | cal_swing_low | ≥ 5 mV | 6.919 | 5.973 | 7.026 | 5.057 | – | met |
 | cal_swing_high | ≤ 20 mV | 7.044 | 7.403 | 7.308 | 5.338 | – | met |
@@ -64,12 +77,19 @@ transient (`doc/failures/noise_breakpoints.rst`).
 
 The loop (calib bench: the whole circuit on transistors, cal_ctrl co-simulated in Icarus, 64-cycle
 windows, one target count of 314 at every corner, the tank noise on for the first 1.5 us) kept code
-30 at tt, 41 at slow, 21 at fast and 38 at slow_cold, with done and no fail, 11.44 us after reset.
-The filter-mode centres at those codes are 201.2, 202.9, 200.7 and 201.2 MHz, and the
-oscillation-to-filter ratios 0.981, 0.959, 0.982 and 0.978. The ratio at slow is still 2.2 % under
-tt's, which sets the target. The run of e79fd9a, with gear at 50 ps and the noise on through every
-count window, kept 42 at slow and read 3.0 %, so at slow main sits between two codes, one of them
-at its limit.
+30, 41, 21 and 38 at tt, slow, fast and slow_cold, with done and no fail, 11.44 us after reset.
+The filter-mode centres at those codes are 201.2, 202.9, 200.7 and 201.2 MHz, and the oscillation-to-filter ratios
+0.981, 0.959, 0.982 and 0.978. The ratio at slow is 2.2 % under tt's, which sets the target, and at slow the counts
+of codes 41 and 42 lie about equally far from the target, so main at slow sits between a code at
+1.45 % and one at about 3 %.
+
+The model bench (AC at all 64 codes and a staircase of the oscillation at eight codes, then the
+model with 256-cycle windows and the target 1254) kept the same codes as calib at every corner and
+read centre errors of 0.04 to 1.02 % over the eight seeds. model_match reads at most 0.082 %
+between the model and the transistors at codes 4, 31 and 58. The logic bench ran 45 checks around
+the model without a failure, the reset test found no unknown output in 35 checks, and the flow
+closed at 400 MHz on osc_clk with 0.54 ns of setup and 0.067 ns of hold slack and no routing
+violation.
 
 The startup bench prints the start-up margin at code 63, the pair's conductance over the tank's
 loss at the calibration operating point: 1.79 at tt, 1.37 at slow, 1.96 at fast and 1.70 at
@@ -77,15 +97,16 @@ slow_cold. amp_stable is read on the noiseless continuation; with the noise on, 
 by 26.4, 32.1, 27.1 and 36.9 % (amp_ripple_noise_pct, same order). After a code step from 31 to 32
 the envelope overshoots by 5.1 to 8.2 % and is back within 2 % after 42 to 81 ns.
 
-Not run: the model rows (centre, centre_mismatch, centre_stretch, model_match), the logic rows
-(logic_bench, logic_reset) and the flow rows, whose parts are not built; the limiter and sf_out
-benches were not run by sign-off, as no row uses them.
+Not run by sign-off: the limiter and sf_out benches, as no row uses them.
 
 Bench times of that run are in `doc/bench_times.md`, the crossings in `doc/crossings.md`
 (schematic) and the spread by corner factor in `doc/spread.md` (schematic).
 
-The datasheet is `doc/datasheet.md`. Its curve of the oscillation frequency against code
-(`doc/dac_curve.png`) comes from the dacsweep runs of the same CI run (extracted core).
+The datasheet is `doc/datasheet.md`. Its curves come from the same CI run: the oscillation
+frequency against code (`doc/dac_curve.png`, dacsweep), the filter-mode centre and the oscillation
+frequency against code (`doc/model_curves.png`, the model bench's curves) and the filter response
+at the kept code (`doc/response.png`, calib), all on the extracted core, drawn by
+`tools/plot_datasheet.py`.
 
 ## Layout of the project
 
@@ -101,7 +122,7 @@ The datasheet is `doc/datasheet.md`. Its curve of the oscillation frequency agai
 | `flow/` | the script and settings that take cal_ctrl through the kit's stock OpenROAD flow |
 | `signoff/` | the sign-off configurations (the bandpass, and the drawn core on its own), the locked limits and the open items (`pending`) |
 | `tests/` | unit tests of the measurements, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `tools/` | the netlist check run by `make`, the scripts that type out the generated schematics, the layout picture script, the spread run and the bench-time table |
+| `tools/` | the netlist check run by `make`, the scripts that type out the generated schematics, the layout picture script, the spread run, the bench-time table, and the datasheet's table and curves |
 | `doc/` | the design review table, the layout notes, the spread, crossings and bench-time tables, and one note for each design failure met |
 
 `tools/draw_limiter_sf.py` generates `xschem/limiter.sch`, `limiter_input.sch` and `sf_out.sch`, and
@@ -110,9 +131,11 @@ schematics are edited directly.
 
 ## Building and testing
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic, KLayout's Python module (for the layout picture), ngspice 45 with OSDI, Icarus
-Verilog with its ngspice co-simulation library, Yosys, Python 3 with NumPy (and Matplotlib for `tools/plot_datasheet.py`, outside CI), and `signoff`, the
-sign-off command of this machine. `signoff` judges the project; its last line is the verdict, and
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic, KLayout's Python module
+(for the layout picture), ngspice 45 with OSDI, Icarus Verilog with its ngspice co-simulation
+library, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (default
+/opt/orfs/flow), Python 3 with NumPy (and Matplotlib for `tools/plot_datasheet.py`, outside CI), and
+`signoff`, the sign-off command of this machine. `signoff` judges the project; its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`.
 
@@ -121,7 +144,7 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item 
 | `make` | netlists the leaf cells with the kit's xschemrc, builds the logic for Icarus and draws the core |
 | `make layout` | draws the core into build/layout/core.gds (one batch Magic run) |
 | `make test` | builds everything, runs the unit tests, then `signoff run` on each configuration in `signoff/`, and prints the open items |
-| `make demo` | runs the whole loop at tt and prints the code found and the centre |
+| `make demo` | runs the whole loop at tt on transistors and prints the code found and the centre |
 | `make spread` | the oscillation frequency at codes 0, 32 and 63 with one corner factor moved at a time (`doc/spread.md`) |
 | `make crossings` | each block's shortest bench at the crossings of `benches/crossings.toml` (`doc/crossings.md`) |
 | `make settle` | the frequency's settling after the enable and after a code step, which sizes cal_ctrl's waits |
@@ -134,10 +157,6 @@ CI (`.ci/run`) installs the Debian packages it uses and runs `make test`.
 
 Everything below stands in `signoff/pending` with its reason.
 
-- The real-number SystemVerilog model and its benches (`model`, `model_match`), so the rows
-  centre, centre_mismatch, centre_stretch and model_match have no figure.
-- The logic's self-checking bench, its reset test in Icarus and the OpenROAD flow.
-- The circuit fault that moves a model figure, and the logic fault.
 - The project's own script for the two kit rules (LU.b and the wide-metal spacing) is not written:
   sign-off's DRC runs the kit's deck, which holds both rules, and the project writes no copy of a
   sign-off check. It is listed as not done.
@@ -146,17 +165,20 @@ Goals of the plan that are not met yet, also in `signoff/pending` (no row of the
 judges them):
 
 - The oscillation-to-filter ratio at the kept code is 0.981 at tt, 0.959 at slow and 0.978 at
-  slow_cold (calib), 2.2 % apart at slow against the plan's 1 %, so main at slow lands at 1.45 % or
-  at its limit, depending on the code kept. g(n1) is 8.4 uS at tt, above the 6 uS aimed at (fmode's qs 12.9 to 16.5 against about 20).
+  slow_cold (calib), 2.2 % apart at slow against the plan's 1 %. At slow the counts of codes 41 and
+  42 lie about equally far from the target, so main there lands at 1.45 % or at its 3 % limit as
+  the count's phase falls: a 0.02 % change of the transient's step control moved it to code 42
+  (`doc/bench_times.md`). g(n1) is 8.4 uS at tt, above the 6 uS aimed at (fmode's qs 12.9 to 16.5
+  against about 20).
 - M1's current moves 0.58 % at tt, 1.06 % at slow and 2.58 % at slow_cold between the modes
   (fmode's m1_shift_pct) against 0.5 %, and 1.5 to 3.0 % at three of the four crossings
   (`doc/crossings.md`). fmode's smallest headroom, margin_mv, is negative at slow (-35.7 mV) and
   fast (-7.7 mV): some device of the inductor stacks leaves saturation there, which has not been
   found yet.
-- calib at fast took 39.4 minutes in the CI run, against a budget of 35 minutes a corner (the
-  other corners 27.1 to 30.8, dacsweep 9.6 to 10.9 a run, the whole run 45 minutes;
-  `doc/bench_times.md`). The levers used so far are in `doc/failures/calib_sim_time.rst` and
-  `doc/failures/noise_breakpoints.rst`.
+- calib at fast took 35.6 minutes in the CI run, against a budget of 35 minutes a corner (the
+  other corners 26.3 to 29.7, dacsweep 9.1 to 10.0 a run, the whole run 57 minutes;
+  `doc/bench_times.md`). With the logic co-simulated, ngspice cuts the step at every kit-buffer
+  edge; a looser charge tolerance undoes that but moves the kept code at slow, so it was not kept.
 
 Other limits:
 

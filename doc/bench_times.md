@@ -1,25 +1,36 @@
 # Bench times
 
-Minutes of each bench run in the CI run of 852f03d (`.ci/run` in a fresh clone with an empty HOME,
+Minutes of each bench run in the CI run of 8acb9cc (`.ci/run` in a fresh clone with an empty HOME,
 8 cores, eight runs at a time, extracted core), from its run folders, written by `python3
 tools/bench_times.py build/signoff/gyrator_bpf` after the run had ended. A run starts when sign-off
 writes its command line and ends with the last file written in its folder; the samples column is
-the longest of the eight mismatch runs at tt. Runs that sign-off made for the planted fault are not
-in the table. The whole CI run took 45 minutes.
+the longest of the eight mismatch runs at tt. logic, reset and flow run once, with no corner, and
+stand under tt. Runs that sign-off made for the three planted faults are not in the table; that
+stage took 9.3 minutes. The whole CI run took 57 minutes, of which signoff/gyrator_bpf.toml's spec
+stage took 47.6.
 
 | Bench | fast | slow | slow_cold | tt | tt samples |
 |---|---|---|---|---|---|
 | bias | 0.0 | 0.0 | 0.0 | 0.0 | – |
-| calib | 39.4 | 27.1 | 28.3 | 30.8 | – |
-| dacsweep | 10.9 | 9.9 | 10.1 | 10.5 | 9.6 |
-| fmode | 3.4 | 3.0 | 3.6 | 3.1 | – |
-| noise | 0.3 | 0.4 | 0.5 | 0.4 | – |
-| power | – | – | – | 0.9 | – |
-| startup | 12.2 | 11.3 | 11.1 | 11.9 | – |
-| thd | 3.7 | 4.4 | 4.8 | 4.5 | – |
+| calib | 35.6 | 26.3 | 26.6 | 29.7 | – |
+| dacsweep | 10.0 | 9.2 | 9.1 | 9.7 | 10.0 |
+| flow | – | – | – | 4.1 | – |
+| fmode | 3.1 | 2.9 | 3.4 | 2.9 | – |
+| logic | – | – | – | 0.0 | – |
+| model | 3.7 | 3.2 | 4.4 | 3.5 | 4.5 |
+| model_match | 4.3 | 3.7 | 4.6 | 4.1 | – |
+| noise | 0.4 | 0.4 | 0.5 | 0.4 | – |
+| power | – | – | – | 0.7 | – |
+| reset | – | – | – | 0.0 | – |
+| startup | 9.3 | 8.4 | 8.1 | 8.7 | – |
+| thd | 3.0 | 3.4 | 3.8 | 3.4 | – |
 
-calib at fast is over its budget of 35 minutes a corner (`signoff/pending`, ci-time). The loop deck
-there takes 13,800 to 15,300 timepoints a microsecond once the noise is cut (`signoff sim` of calib
+In the CI run of 852f03d, with the same benches but for model, model_match, logic, reset and flow,
+calib took 39.4 minutes at fast and the whole run 45 minutes; the run-to-run spread comes from the
+load of the other runs beside it.
+
+calib at fast is over its budget of 35 minutes a corner in both runs (`signoff/pending`, ci-time).
+The loop deck there takes 13,800 to 15,300 timepoints a microsecond once the noise is cut (`signoff sim` of calib
 at fast), where the dacsweep deck held at code 32 at fast takes 10,200 at the same step ceiling.
 Copies of the loop deck at fast (extracted core, design runs three at a time), run to 2.1 us and
 counted from 1.6 us, separate the cause:
@@ -44,5 +55,18 @@ within 100 ps of an osc_clk edge and 10 % near a reference edge. The short steps
 oscillation's edges whenever the logic and its bridges are in the deck, even when the logic does not
 see those edges. In a small deck without the bandpass (a kit buffer driven by a 200 MHz sine), an
 adc_bridge on the buffer's output alone added 17 % timepoints whatever its delay, and the logic
-added nothing beyond that. Which part of the XSPICE event handling shortens the steps beside the
-bandpass is not found yet.
+added nothing beyond that. In that small deck an adc_bridge on a node held at 0 V cost the same 17 %, so any XSPICE instance
+switches on step cuts at the buffer edges that ngspice leaves out in a deck without one (the deck
+without it runs at the 100 ps ceiling with no rejected step). `.option itl4=40`, `vntol=1e-5`,
+`abstol=1e-10` and `trtol=1000` left the count as it was; `chgtol=1e-13` (from 1e-14 C) brought it
+back to the ceiling.
+
+The same option in the loop deck at fast gave 10,500 timepoints a microsecond in place of 15,700
+(1.6 to 2.0 us) and read the oscillation 0.02 % lower (237.478 against 237.527 MHz), like the
+decks without XSPICE. calib with it (`signoff sim` at fast and at slow, two runs at a time, on
+8acb9cc with the option added) took 21.6 minutes at fast and kept code 21 there as before, but at
+slow it kept code 42, whose centre is 3.0 % above 200 MHz, in place of 41 at 1.45 %. At slow the
+counts of codes 41 and 42 lie about equally far from the target (311.3 and 315.9 at the 314 target,
+read from the loop of the CI run), so a 0.02 % move of the frequency decides between them
+(`signoff/pending`, ratio-spread). The option was not kept: the loop deck stays with the finer step
+control, and calib at fast stays over its budget.

@@ -1,32 +1,31 @@
 # Gyrator-C bandpass, 200 MHz: datasheet
 
-The figures on this page come from the CI run of 852f03d named in the README, with the resonator
-core extracted from its layout and the other blocks schematic, except the curve, which names its
-own run.
+A second-order differential bandpass centred at 200 MHz for the IF path of a low-power receiver on
+IHP SG13G2. The inductor of its tank is a gyrator-C active inductor built from sg13_lv MOS only,
+with L set by Cgs over gm1 gm2 and tuned by the bias currents of a 6-bit DAC. Because the centre
+moves with process, supply and temperature, a start-up search (cal_ctrl) turns the resonator into an
+oscillator, counts it against the 40 MHz reference and sets the DAC code. The filter then runs at
+that code with the negative conductance, the amplitude regulator and the limiter off.
 
-## Function
+Every figure on this page names its run. "CI run" means `.ci/run` in a fresh clone of commit
+8acb9cc with an empty HOME, 8 cores (the README gives its date and length). Transistor figures
+come from the resonator core extracted from its layout (capacitance only) with the other blocks
+schematic; model figures come from the real-number model fed with those transistor curves.
 
-A second-order differential bandpass centred at 200 MHz, Q 2.86 to 3.10 over the four corners
-(fmode, extracted core), for the IF path of a
-low-power receiver on IHP SG13G2. The inductor of the tank is a gyrator-C active inductor, so the
-centre moves with process, supply and temperature; a start-up search centres it:
+## Operating conditions
 
-1. After reset, or on a rising `cal_start`, cal_ctrl raises `neg_en` and `lim_en`. The input
-   switches open, the negative conductance and the amplitude regulator turn on, and the resonator
-   grows from its own noise to about 10 mV a side.
-2. After 32 reference cycles, the limited oscillation on `osc_clk` is counted over 64 cycles of the
-   40 MHz reference (256 with `win_long`) at each trial code of a successive approximation, with
-   4 reference cycles of settling after each code change. The nearer of the result and its upper
-   neighbour is kept.
-3. `neg_en` and `lim_en` fall, the oscillator stops, and the filter runs at the kept code. `done`
-   rises; `fail` rises instead, with the code back at 32, when a count is under a quarter of the
-   target, when the kept count is more than one step from the target, when the two final counts
-   disagree, or when the reference stops.
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdda, vddd | 1.08 | 1.2 | 1.32 | V |
+| Temperature | 0 | 27 | 85 | C |
+| Reference clock clk_ref | | 40 | | MHz |
+| Source impedance at inp, inn | | 100 | | Ohm a side |
+| Load at outp, outn | | 100 | | fF a side |
+| Output swing for the THD figure | | 50 | | mVpp differential |
 
-The target count is one constant for every corner and chip: 200 MHz times the
-oscillation-to-filter ratio at tt (0.980, from design runs at tt on the schematic after the n1
-cascode; calib reads 0.981 at its kept code on the extracted core), over 40 MHz, times the window
-length: 314 for 64 cycles.
+The four sign-off corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C, passives wcs), fast (ff,
+1.32 V, 0 C, passives bcs) and slow_cold (ss, 1.08 V, 0 C, passives wcs). Mismatch runs eight fixed
+seeds at tt.
 
 ## Pins of `gyrator_bpf`
 
@@ -50,23 +49,121 @@ length: 314 for 64 cycles.
 | rst_n | in | asynchronous reset, starts a search on release |
 | cal_start | in | a rising edge starts a new search |
 | osc_clk | in | from the bandpass |
-| win_long | in | 256-cycle windows (the model's) in place of 64 |
+| win_long | in | 256-cycle windows in place of 64 |
 | target[11:0] | in | target count of one window |
 | code[5:0], neg_en, lim_en | out | to the bandpass |
 | done, fail | out | end of the search |
 
+cal_ctrl maps to 1519 cells and 17,790 um² in the kit's stock OpenROAD flow (flow bench of the CI
+run), with osc_clk constrained at 400 MHz and clk_ref at 40 MHz.
+
+## Calibration sequence
+
+1. After reset, or on a rising `cal_start`, cal_ctrl raises `neg_en` and `lim_en`. The input
+   switches open, the negative conductance and the amplitude regulator turn on, and the resonator
+   grows from its own noise to about 10 mV a side.
+2. After 32 reference cycles (800 ns), the limited oscillation on `osc_clk` is counted over a window
+   of 64 reference cycles (1.6 us; 256 cycles, 6.4 us, with `win_long`) at each trial code of a
+   successive approximation from code 32, with 4 reference cycles (100 ns) of settling after each
+   code change. A trial keeps its bit when the count does not exceed the target. The nearer of the
+   result and its upper neighbour, whose count the search already holds, is kept.
+3. `neg_en` and `lim_en` fall, the oscillator stops, and the filter runs at the kept code. `done`
+   rises. `fail` rises instead, with the code back at 32, when a count is under a quarter of the
+   target, when the kept count is more than one step from the target, when the two final counts
+   disagree by more than a sixteenth, or when the reference stops (in a window, or between windows
+   through a watchdog that counts 63 osc_clk edges without a reference toggle).
+
+The target count is one constant for every corner and chip: 200 MHz times the
+oscillation-to-filter ratio at tt (0.980, from design runs at tt on the schematic), over 40 MHz,
+times the window length. That gives 314 for 64 cycles and 1254 for 256.
+
+| Search | Window | Time from reset release to done | Source |
+|---|---|---|---|
+| transistors (calib) | 64 cycles | 11.44 us at every corner | CI run, extracted core |
+| model (model bench) | 256 cycles | 40.19 us at every corner and seed | CI run, model |
+
+## Results
+
+Every row of the specification and the project's own rows (from tails_off down; see
+`doc/design_review.rst`), from the CI run's `build/signoff/gyrator_bpf/spec/values.csv`, printed
+by `tools/datasheet_table.py`. The margin is the distance of the worst reading from its limit.
+The core's own row, core_power, is in `signoff/core.toml` (167.4 uW at tt, limit 450 uW).
+
+| Row | Limit | tt | slow | fast | slow_cold | Mismatch, 8 seeds at tt | Margin | Source |
+|---|---|---|---|---|---|---|---|---|
+| main_tt | ≤ 3 % | 0.6 | – | – | – | – | 2.4 % | extracted core, schematic blocks |
+| main | ≤ 3 % | 0.6 | 1.45 | 0.35 | 0.6 | – | 1.55 % | extracted core, schematic blocks |
+| centre | ≤ 3 % | 0.6091 | 1.47 | 0.3647 | 0.611 | – | 1.53 % | model, curves from the extracted core |
+| centre_mismatch | ≤ 3 % | – | – | – | – | 0.03865 to 1.016 | 1.984 % | model, curves from the extracted core |
+| centre_stretch | ≤ 1.5 % | 0.6091 | 1.47 | 0.3647 | 0.611 | – | 0.03 % (stretch) | model, curves from the extracted core |
+| dac_low | ≤ 160 MHz | 114.9 | 98.54 | 133.8 | 101.7 | – | 26.16 MHz | extracted core, schematic blocks |
+| dac_low_mismatch | ≤ 160 MHz | – | – | – | – | 112.7 to 118.6 | 41.44 MHz | extracted core, schematic blocks |
+| dac_high | ≥ 250 MHz | 315.5 | 260.5 | 372.1 | 274.9 | – | 10.53 MHz | extracted core, schematic blocks |
+| dac_high_mismatch | ≥ 250 MHz | – | – | – | – | 309.3 to 324.9 | 59.34 MHz | extracted core, schematic blocks |
+| dac_step | ≤ 2.5 % | 2.042 | 2.004 | 1.979 | 2.217 | – | 0.283 % | extracted core, schematic blocks |
+| dac_step_mismatch | ≤ 2.5 % | – | – | – | – | 1.994 to 2.161 | 0.339 % | extracted core, schematic blocks |
+| osc_ceiling | ≤ 400 MHz | 315.5 | 260.5 | 372.1 | 274.9 | – | 27.86 MHz | extracted core, schematic blocks |
+| osc_ceiling_mismatch | ≤ 400 MHz | – | – | – | – | 309.3 to 324.9 | 75.15 MHz | extracted core, schematic blocks |
+| q | ≥ 2 ≤ 4.5 | 2.973 | 2.941 | 2.86 | 3.103 | – | 0.8597 | extracted core, schematic blocks |
+| stable | ≥ 40 dB | 102.4 | 104.6 | 100.7 | 103.3 | – | 60.67 dB | extracted core, schematic blocks |
+| noise | ≤ 50 nV/rtHz | 32.53 | 33.3 | 31.19 | 31.64 | – | 16.7 nV/rtHz | extracted core, schematic blocks |
+| thd | ≤ 2 % | 0.224 | 0.142 | 0.2751 | 0.2183 | – | 1.725 % | extracted core, schematic blocks |
+| startup_low | ≤ 1000 ns | 0.005494 | 0.005556 | 0.005421 | 0.005571 | – | 1000 ns | extracted core, schematic blocks |
+| startup_high | ≤ 1000 ns | 324.2 | 243.2 | 351.8 | 357.1 | – | 642.9 ns | extracted core, schematic blocks |
+| amp_stable | ≤ 5 % | 0.1629 | 0.6084 | 0.03342 | 1.61 | – | 3.39 % | extracted core, schematic blocks |
+| power | ≤ 450 uW | 373.7 | – | – | – | – | 76.34 uW | extracted core, schematic blocks |
+| bias_start | ≤ 5 us | 1.032 | 1.587 | 0.9314 | 1.407 | – | 3.413 us | extracted core, schematic blocks |
+| model_match | ≤ 1 % | 0.03878 | 0.02924 | 0.08163 | 0.05453 | – | 0.9184 % | model against the extracted core |
+| logic_bench | ≤ 0 | 0 | – | – | – | – | 0 | RTL and model, Icarus |
+| logic_reset | ≤ 0 | 0 | – | – | – | – | 0 | RTL, Icarus |
+| flow_setup | ≥ 0 ns | 0.5364 | – | – | – | – | 0.5364 ns | routed cal_ctrl, OpenROAD |
+| flow_hold | ≥ 0 ns | 0.0665 | – | – | – | – | 0.0665 ns | routed cal_ctrl, OpenROAD |
+| flow_drc | ≤ 0 | 0 | – | – | – | – | 0 | routed cal_ctrl, OpenROAD |
+| flow_clock | ≥ 400 MHz | 400 | – | – | – | – | 0 MHz | routed cal_ctrl, OpenROAD |
+| tails_off | ≤ 1 uA | 0.008449 | 0.02461 | 0.01025 | 0.0003338 | – | 0.9754 uA | extracted core, schematic blocks |
+| cal_swing_low | ≥ 5 mV | 6.919 | 5.973 | 7.026 | 5.057 | – | 0.057 mV | extracted core, schematic blocks |
+| cal_swing_high | ≤ 20 mV | 7.044 | 7.403 | 7.308 | 5.338 | – | 12.6 mV | extracted core, schematic blocks |
+| cal_swing_low_mismatch | ≥ 5 mV | – | – | – | – | 6.536 to 8.422 | 1.536 mV | extracted core, schematic blocks |
+| cal_swing_high_mismatch | ≤ 20 mV | – | – | – | – | 6.664 to 8.648 | 11.35 mV | extracted core, schematic blocks |
+| search_fail | ≤ 0 | 0 | 0 | 0 | 0 | – | 0 | extracted core, schematic blocks |
+
+The search on transistors (calib) kept code 30, 41, 21 and 38 (tt, slow, fast, slow_cold), whose filter-mode
+centres are 201.2, 202.9, 200.7 and 201.2 MHz, with oscillation-to-filter ratios of 0.981, 0.959, 0.982 and 0.978. The model, run
+with the 256-cycle window on curves from the same corner's transistors, kept the same codes. Its
+ratio is 0.984, 0.980 and 0.956 at codes 0, 32 and 63 at tt, and 0.982, 0.966 and 0.946 at slow.
+The model's oscillation frequency agrees with the transistors within 0.082 % at codes 4, 31 and 58
+(model_match). The logic bench ran 45 checks and the reset test 35, with no failure and no unknown
+output.
+
 ## Curves
+
+![Filter-mode centre and oscillation frequency against DAC code at four corners](model_curves.png)
+
+Filter-mode centre (AC at all 64 codes) and oscillation frequency (the centre times the ratio,
+measured at eight codes and interpolated over code) against code, from the model bench's curve
+files of the CI run, extracted core, nominal devices. The model is built on these curves.
 
 ![Oscillation frequency against DAC code at four corners](dac_curve.png)
 
-Oscillation frequency against code, from the dacsweep bench (extracted core, nominal devices) at the
-four corners of the CI run of 852f03d, drawn by `tools/plot_datasheet.py` from that run's logs. The
-range is 114.9 to 315.5 MHz at tt, 98.5 to 260.5 MHz at slow, 133.8 to 372.1 MHz at fast and 101.7
-to 274.9 MHz at slow_cold. The transient reads these about 0.1 % low at 180 MHz and 0.24 % low at
-275 MHz (step error, `doc/failures/noise_breakpoints.rst`).
+Oscillation frequency against code, from the dacsweep bench of the CI run (extracted core, nominal
+devices). The range is 114.9 to 315.5 MHz at tt, 98.5 to 260.5 MHz at slow, 133.8 to 372.1 MHz at
+fast and 101.7 to 274.9 MHz at slow_cold. The transient reads these about 0.1 % low at 180 MHz and
+0.24 % low at 275 MHz (step error, `doc/failures/noise_breakpoints.rst`).
+
+![Filter response at the calibrated code at four corners](response.png)
+
+Differential gain from the 100 Ohm source to the loaded output, in filter mode at the code that the
+search kept on transistors, from the calib bench's AC run of the CI run (extracted core).
+
+![Layout of the resonator core](core_layout.png)
+
+The resonator core as drawn by `layout/core.tcl` (`doc/layout.md`): both active inductors mirrored
+about the centre line, the cross-coupled pair and its tails between them, and the DAC unit array
+with its steering switches below, the units placed common-centroid with dummies.
 
 ## Known limits
 
-See the README's lists: the oscillation-to-filter ratio still moves 2.2 % from tt to slow, so the
-centre after the search at slow lands at 1.45 % or at the 3 % limit depending on the code kept, and
-M1's current moves up to 2.6 % between the modes at slow_cold.
+The open items are listed in the README and in `signoff/pending`. The oscillation-to-filter ratio
+at the kept code falls from 0.981 at tt to 0.959 at slow, so at slow the search lands between two
+codes whose counts are about equally far from the target, and the centre reads 1.45 % or about 3 %
+depending on the count's phase. M1's current moves up to 2.6 % between the modes at slow_cold.
