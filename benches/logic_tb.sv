@@ -192,16 +192,11 @@ module logic_tb;
     cal_start = 1'b0;
   endtask
 
-  // Reference stopped in a window
-  // The oscillator domain sees the window stay open and counts past any legal count. The wait is a
-  // count of reference periods in simulated time, because the reference itself is stopped.
-  task automatic stop_reference(input bit long_window, input bit level);
+  // Reference stop, then the wait for fail
+  // The wait is a count of reference periods in simulated time, because the reference itself is
+  // stopped.
+  task automatic halt_reference();
     int periods;
-    start_search(long_window ? 1257 : 314, long_window);
-    wait_window(2);
-    repeat (20) @(posedge clk_ref);
-    if (!level) @(negedge clk_ref);
-    #1;
     ref_running = 1'b0;
     periods = 0;
     while (fail !== 1'b1 && periods < LOST_LIMIT) begin
@@ -209,6 +204,17 @@ module logic_tb;
       periods++;
     end
     #(20 * REF_HALF_PERIOD_NS);
+  endtask
+
+  // Reference stopped in a window
+  // The oscillator domain sees the window stay open and counts past any legal count.
+  task automatic stop_reference(input bit long_window, input bit level);
+    start_search(long_window ? 1257 : 314, long_window);
+    wait_window(2);
+    repeat (20) @(posedge clk_ref);
+    if (!level) @(negedge clk_ref);
+    #1;
+    halt_reference();
     check(ended_in_fail() && !bpf.running,
           $sformatf("clk_ref stopped %s in a %s window: %s, oscillator %s",
                     level_name(level), window_name(long_window), outputs(),
@@ -219,7 +225,6 @@ module logic_tb;
   // Outside a window count_clear holds the counter, so only the oscillator domain's watchdog can
   // see the stop.
   task automatic stop_reference_waiting(input bit start_wait);
-    int    periods;
     string wait_name;
     if (start_wait) wait_name = "start";
     else wait_name = "settle";
@@ -232,13 +237,7 @@ module logic_tb;
       repeat (4) @(posedge clk_ref);
     end
     #1;
-    ref_running = 1'b0;
-    periods = 0;
-    while (fail !== 1'b1 && periods < LOST_LIMIT) begin
-      #(2 * REF_HALF_PERIOD_NS);
-      periods++;
-    end
-    #(20 * REF_HALF_PERIOD_NS);
+    halt_reference();
     check(ended_in_fail() && !bpf.running,
           $sformatf("clk_ref stopped in the %s wait: %s, oscillator %s", wait_name, outputs(),
                     bpf.running ? "running" : "stopped"));
