@@ -176,7 +176,9 @@ names the run that covers it. Runs are the project's own benches under ``signoff
      - In filter mode seven nodes of amp_reg were held only by leakage. Small switches now hold
        them, and 110 of 112 design operating points (7 codes, 2 modes, 2 input environments,
        4 corners) converge without the fallback (``doc/failures/amp_reg_filter_mode_float.rst``).
-     - the logs of every bench; the two remaining cases at slow_cold are listed in the README.
+     - the logs of every bench. In the CI run of 8acb9cc (extracted core) fmode, noise, thd and
+       6 of the model bench's 64 filter-mode operating points still fall back at slow_cold, and
+       only there; open in ``signoff/pending`` (op-fallback).
    * - R14
      - The whole CI took about 100 minutes, calib at fast 94.
      - blocks

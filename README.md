@@ -168,8 +168,8 @@ judges them):
   slow_cold (calib), 2.2 % apart at slow against the plan's 1 %. At slow the counts of codes 41 and
   42 lie about equally far from the target, so main there lands at 1.45 % or at its 3 % limit as
   the count's phase falls: a 0.02 % change of the transient's step control moved it to code 42
-  (`doc/bench_times.md`). g(n1) is 8.4 uS at tt, above the 6 uS aimed at (fmode's qs 12.9 to 16.5
-  against about 20).
+  (`doc/bench_times.md`). g(n1) is 8.4 uS at tt (fmode, schematic of e2e40f3), above the 6 uS aimed at, and fmode's qs
+  reads 12.9 to 16.5 against about 20 (CI run, extracted core).
 - M1's current moves 0.58 % at tt, 1.06 % at slow and 2.58 % at slow_cold between the modes
   (fmode's m1_shift_pct) against 0.5 %, and 1.5 to 3.0 % at three of the four crossings
   (`doc/crossings.md`). fmode's smallest headroom, margin_mv, is negative at slow (-35.7 mV) and
@@ -189,7 +189,10 @@ Other limits:
   noise at slow_cold fell back to ngspice's transient operating point. Small switches now hold them
   in filter mode. In design runs of the top (codes 0, 13, 29, 32, 48, 53, 63, both modes, four
   corners) two of 112 ops, both at slow_cold, still fall back
-  (`doc/failures/amp_reg_filter_mode_float.rst`).
+  (`doc/failures/amp_reg_filter_mode_float.rst`). In the CI run the fallback shows at slow_cold
+  only, once in fmode, noise and thd and at 6 of the 64 codes of the model bench's filter-mode AC
+  (extracted core). It stands in `signoff/pending` (op-fallback): the block without a DC solution
+  there is not found, and no bench compares those operating points with a settled transient.
 - The dummy on tn is the limiter's input side alone (`limiter_input`). Its small-signal input
   capacitance with en high is 2.1 fF above the limiter's at tt (limiter bench, `dummy_c_err_ff`),
   because the whole limiter's chain feeds back to its input at the trip point; with en low they

@@ -48,12 +48,13 @@ So the extra steps come with the co-simulated logic itself, not with the osc_clk
 drive or the reference buffer. Raising the delay of the logic's input bridges from 2 ps to 100 ps
 also left the count and the time unchanged (3 us of the loop deck, 683 s and 687 s).
 
-Where the steps fall was then read from the time vector of two more copies at fast, from 1.6 to
-2.0 us: the loop deck as in calib, and the same with the logic's osc_clk input tied off. Both take
+Where the steps fall was then read from the time vector of two more copies at fast (design decks,
+not project benches, built from the calib run folder of the CI run of 852f03d, extracted core), from
+1.6 to 2.0 us: the loop deck as in calib, and the same with the logic's osc_clk input tied off. Both take
 15,700 timepoints a microsecond, and in both about 5,600 of them are steps under 30 ps, 89 % of those
 within 100 ps of an osc_clk edge and 10 % near a reference edge. The short steps therefore follow the
 oscillation's edges whenever the logic and its bridges are in the deck, even when the logic does not
-see those edges. In a small deck without the bandpass (a kit buffer driven by a 200 MHz sine), an
+see those edges. In a small design deck without the bandpass (a kit buffer at fast driven by a 200 MHz sine), an
 adc_bridge on the buffer's output alone added 17 % timepoints whatever its delay, and the logic
 added nothing beyond that. In that small deck an adc_bridge on a node held at 0 V cost the same 17 %, so any XSPICE instance
 switches on step cuts at the buffer edges that ngspice leaves out in a deck without one (the deck
