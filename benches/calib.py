@@ -15,10 +15,9 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 # Target count of a 64-cycle window: 200 MHz times the oscillation-to-filter ratio at tt, without
-# mismatch, over 40 MHz, times 64. The ratio, 0.980, is the kicked oscillation at code 32 over the
-# filter-mode AC peak at the same code (design runs at tt on the schematic of e2e40f3, after the n1
-# cascode). The same constant serves every corner and sample.
-TARGET = 314
+# mismatch, over 40 MHz, times 64. The ratio, 0.973, is the model bench's at codes 29 and 30, where tt
+# trims (extracted core). The same constant serves every corner and sample.
+TARGET = 311
 
 LOOP_TIME = "25u"
 

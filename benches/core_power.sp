@@ -1,13 +1,12 @@
 Resonator core alone in filter mode at code 32, on ideal bias: supply power and DAC current
 * Bias voltages from an operating point of the whole bandpass at tt, code 32, filter mode
-.param vj1=0.349 vj1c=0.491 vj2=0.631 vj2c=0.418 vvbp=0.146 vpu=0.644 vsx=0.033
+.param vj1=0.349 vj1c=0.491 vj2=0.631 vvbp=0.146 vpu=0.644 vsx=0.033
 
 vdda vdda 0 {vdd}
 vss vss 0 0
 vj1 j1 0 {vj1}
 vj1c j1c 0 {vj1c}
 vj2 j2 0 {vj2}
-vj2c j2c 0 {vj2c}
 vvbp vbp 0 {vvbp}
 vpu pu 0 {vpu}
 vsx sx 0 {vsx}
@@ -29,7 +28,7 @@ vb1n b1n 0 {vdd}
 vb0 b0 0 0
 vb0n b0n 0 {vdd}
 
-xcore tp tn b5 b4 b3 b2 b1 b0 b5n b4n b3n b2n b1n b0n pu sx j1 j1c j2 j2c vbp deg en enb vdda vss core
+xcore tp tn b5 b4 b3 b2 b1 b0 b5n b4n b3n b2n b1n b0n pu sx j1 j1c j2 vbp deg en enb vdda vss core
 
 .control
 tran 100p 200n

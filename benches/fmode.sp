@@ -78,9 +78,9 @@ xr_ta r_ta_d r_j1_g 0 0 sg13_lv_nmos w=18u l=1u ng=6 m=1
 vr_ta_d r_ta_d 0 0
 xr_tb r_tb_d r_j1_g 0 0 sg13_lv_nmos w=18u l=1u ng=6 m=1
 vr_tb_d r_tb_d 0 0
-xr_pa r_pa_d r_j2_g 0 0 sg13_lv_pmos w=18u l=1u ng=3 m=1
+xr_pa r_pa_d r_j2_g 0 0 sg13_lv_pmos w=17.55u l=1u ng=3 m=1
 vr_pa_d r_pa_d 0 0
-xr_pb r_pb_d r_j2_g 0 0 sg13_lv_pmos w=18u l=1u ng=3 m=1
+xr_pb r_pb_d r_j2_g 0 0 sg13_lv_pmos w=17.55u l=1u ng=3 m=1
 vr_pb_d r_pb_d 0 0
 
 .control

@@ -33,13 +33,16 @@ names the run that covers it. Runs are the project's own benches under ``signoff
      - M2's current is pinned to J1, so any difference between the pair's PMOS sources and its tails
        flows into M1, in calibration only, and moves the oscillation about 2% per microampere.
      - blocks
-     - The sources and tails are cascoded mirrors of references held at the same drain voltages,
-       with equal finger widths, and switch on and off together. The plan kept them on in filter
-       mode; they are off now (second review, case 1).
+     - The tails are cascoded mirrors of a reference held at the same drain voltage, with equal
+       finger widths. The PMOS sources were too, until their cascodes went into triode in
+       calibration at slow and moved the ratio; they are now plain mirrors behind a hard-on
+       switch, 2.5% narrower for the tank's drain voltage. Sources and tails switch on and off
+       together. The plan kept them on in filter mode; they are off now (second review, case 1).
      - fmode prints ``m1_shift_pct``, the largest change of M1's current between the modes at codes
        0, 32 and 63 (limit of the plan: 0.5%). Still open at the slow corners: in the CI run of
        7773e57 (schematic) it reads 0.21% at tt, 0.32% at fast, 2.13% at slow and 2.80% at
-       slow_cold.
+       slow_cold; with the switched sources it is at most 0.48% at code 63 and 1.05 to 4.09% at
+       code 0 (``doc/failures/neg_gm_tail_balance.rst``).
    * - R3
      - With a 32-cycle window the loop's error adds to 3.2 to 3.8%.
      - risks main rows
@@ -96,8 +99,8 @@ names the run that covers it. Runs are the project's own benches under ``signoff
      - The plan kept the pair's tails and PMOS sources on in filter mode, against the requirement,
        adding 36 uW and noise that no row would catch.
      - blocks
-     - Tails and sources are switched off with neg_en by their cascodes; the capacitance that this
-       changes lies inside the measured oscillation-to-filter ratio.
+     - Tails are switched off with neg_en by their cascodes and sources by their series switches;
+       the capacitance that this changes lies inside the measured oscillation-to-filter ratio.
      - the project's row ``tails_off``: fmode prints ``tail_off_ua``, the current left in the tails
        and PMOS sources in filter mode at codes 0, 32 and 63 (at most 1 uA); power and noise at the
        trimmed code; fmode's ``m1_shift_pct``.
@@ -155,7 +158,10 @@ names the run that covers it. Runs are the project's own benches under ``signoff
      - calib prints ``ratio`` beside ``centre_err_pct`` at every corner; fmode prints
        ``m1_shift_pct``. In the CI run of e79fd9a (extracted core) the ratio is 0.981, 0.959, 0.982
        and 0.977 at tt, slow, fast and slow_cold, and main reads 3.0% at slow, at its limit; the
-       ratio's spread stays open in signoff/pending.
+       ratio's spread stayed open. Linear AC at the operating points of both modes traced the
+       spread at slow to the neg_gm tails and PMOS cascodes, out of saturation in calibration
+       there. With the PMOS cascodes turned into switches the model bench reads the ratio within
+       0.7% of tt at codes 0, 32 and 63 at every corner (``doc/failures/calib_ratio_tails_triode.rst``).
    * - R11
      - With the tank noise on, the envelope varies 22 to 30%, so amp_stable measured noise.
      - risks amp_stable
@@ -177,8 +183,9 @@ names the run that covers it. Runs are the project's own benches under ``signoff
        them, and 110 of 112 design operating points (7 codes, 2 modes, 2 input environments,
        4 corners) converge without the fallback (``doc/failures/amp_reg_filter_mode_float.rst``).
      - the logs of every bench. In the CI run of 8acb9cc (extracted core) fmode, noise, thd and
-       6 of the model bench's 64 filter-mode operating points still fall back at slow_cold, and
-       only there; open in ``signoff/pending`` (op-fallback).
+       6 of the model bench's 64 filter-mode operating points still fell back at slow_cold. The
+       node was the limiter's input gate g1, held by leakage alone in filter mode; a weak keeper
+       now ties it to x1 there (``doc/failures/limiter_g1_float.rst``).
    * - R14
      - The whole CI took about 100 minutes, calib at fast 94.
      - blocks
@@ -195,7 +202,9 @@ names the run that covers it. Runs are the project's own benches under ``signoff
      - blocks
      - J1 is cascoded by J1C: g(n1) is 8.4 uS at tt and 10.5 uS at slow, Qs 15.0 and 12.9 (fmode,
        schematic of e2e40f3), short of the 6 uS aimed at.
-     - fmode prints ``qs`` at the trim code.
+     - fmode prints ``qs`` at the trim code. The loss term itself is 0.7 to 1.1% at every corner
+       and code and moves by at most 0.3% between corners (design decks on the extracted core of
+       b536aa7), so it shifts the ratio but does not spread it.
    * - R16
      - The preamplifier's gain fell from 9.5 at 93 MHz to 2.9 at 410 MHz, so the swing followed
        the code.

@@ -19,11 +19,8 @@ set sizes {
     neg.NG1 nmos 1   0.13 1
     neg.NG2 pmos 1   0.13 1
     neg.NG3 nmos 1   0.13 1
-    neg.PA  pmos 18  1    3
-    neg.QA  pmos 18  0.5  3
-    neg.PG1 pmos 1   0.13 1
-    neg.PG2 nmos 1   0.13 1
-    neg.PG3 pmos 1   0.13 1
+    neg.PA  pmos 17.55 1  3
+    neg.QA  pmos 18  0.13 3
     dac.MU  pmos 1   8    1
     dac.MS0 pmos 1   0.13 1
     dac.MS1 pmos 1   0.13 1
@@ -40,8 +37,8 @@ set instances {
     xlp.J2  lp.J2  tp j2 vdda vdda
     xlp.M2  lp.M2  xlp_n1 vbp tp vdda
     xneg.PA neg.PA xneg_pa j2 vdda vdda
-    xneg.QA neg.QA tp xneg_pcg xneg_pa vdda
-    xneg.QB neg.QA tn xneg_pcg xneg_pb vdda
+    xneg.QA neg.QA tp enb xneg_pa vdda
+    xneg.QB neg.QA tn enb xneg_pb vdda
     xneg.PB neg.PA xneg_pb j2 vdda vdda
     xln.M2  lp.M2  xln_n1 vbp tn vdda
     xln.J2  lp.J2  tn j2 vdda vdda
@@ -60,10 +57,7 @@ set instances {
     xln.J1  lp.J1  xln_dj1 j1 vss vss
     xneg.NG1 neg.NG1 xneg_ncg en j1c vss
     xneg.NG3 neg.NG3 xneg_ncg enb vss vss
-    xneg.PG2 neg.PG2 xneg_pcg en j2c vss
     xneg.NG2 neg.NG2 xneg_ncg enb j1c vdda
-    xneg.PG1 neg.PG1 xneg_pcg enb j2c vdda
-    xneg.PG3 neg.PG3 xneg_pcg en vdda vdda
 }
 
 # Steering switches, one pair per bit
@@ -77,11 +71,11 @@ set rows {
     {xlp.CC 42 xln.CC}
     {xlp.J2 xlp.M2 xneg.PA xneg.QA xneg.QB xneg.PB xln.M2 xln.J2}
     {xlp.J1 xlp.J1C xlp.M1 xneg.TA xneg.CA xneg.MA xneg.MDEG xneg.MB xneg.CB xneg.TB xln.M1 xln.J1C xln.J1}
-    {xneg.NG1 xneg.NG3 xneg.PG2 xneg.NG2 xneg.PG1 xneg.PG3 xarr.MS0A xarr.MS0B xarr.MS1A xarr.MS1B
+    {xneg.NG1 xneg.NG3 xneg.NG2 xarr.MS0A xarr.MS0B xarr.MS1A xarr.MS1B
      xarr.MS2A xarr.MS2B xarr.MS3A xarr.MS3B xarr.MS4A xarr.MS4B xarr.MS5A xarr.MS5B}
 }
 
-set ports {tp tn b5 b4 b3 b2 b1 b0 b5n b4n b3n b2n b1n b0n pu sx j1 j1c j2 j2c vbp deg en enb vdda vss}
+set ports {tp tn b5 b4 b3 b2 b1 b0 b5n b4n b3n b2n b1n b0n pu sx j1 j1c j2 vbp deg en enb vdda vss}
 
 # DAC unit array: 8 x 8 units with a ring of dummies, 10 x 10 slots in all. The unit pairs that
 # are point-symmetric about the array's centre are dealt out from the outside in: bit 5 takes

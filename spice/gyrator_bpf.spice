@@ -18,7 +18,7 @@ xbufck osc_clk lim_out vddd vss sg13g2_buf_1
 * bias, DAC converter and core
 xbias nbias pbias vdda vss bias_ref
 xconv b5 b4 b3 b2 b1 b0 pbias j1 j1c j2 j2c vbp b5n b4n b3n b2n b1n b0n pu sx vdda vss dac_conv
-xcore tp tn b5 b4 b3 b2 b1 b0 b5n b4n b3n b2n b1n b0n pu sx j1 j1c j2 j2c vbp deg en enb vdda vss core
+xcore tp tn b5 b4 b3 b2 b1 b0 b5n b4n b3n b2n b1n b0n pu sx j1 j1c j2 vbp deg en enb vdda vss core
 xreg tp tn en enb deg nbias vdda vss amp_reg
 
 * tank capacitors: 24.3u x 24.3u cmim, 0.89 pF a side, with the core's 61 fF of extracted wiring

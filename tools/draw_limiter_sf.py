@@ -40,7 +40,7 @@ def limiter(path, dummy=False):
         N("MN1C", "x1", "vc", "k1", "vss", "2u", "0.13u", 2, "cascode keeps Miller off g1"),
         N("MN1", "k1", "g1", "vss", "vss", "2u", "0.13u", 2, "input, near weak inversion"),
         P("MF1", "g1", "vss", "x1", "x1", "0.15u", "4u", 1, "self-bias: Vsg = Vgs of MN1"),
-        N("MX1OFF", "x1", "enb", "vss", "vss", "0.15u", "0.13u", 1, "parks x1 and g1 low when off"),
+        N("MX1OFF", "x1", "enb", "vss", "vss", "0.15u", "0.13u", 1, "parks x1 low when off"),
         W("CWX1", "x1", "0.5f", "wire"),
     ])
     place(s, 0, 600, "Second stage: x1 against g1", [
@@ -74,6 +74,12 @@ def limiter(path, dummy=False):
             P("MS3P", "g3", "pn", "q3", "vdda", "0.3u", "0.13u", 1, "shorts q3 to g3"),
         ]
     place(s, 1900, -400, "Start-up pulse: closes the bias loops for about 25 ns", pulse)
+    place(s, 1900, 400, "g1 keeper when off", [
+        P("MHP", "hold", "en", "vdda", "vdda", "0.15u", "40u", 1, "70 to 230 nA when off"),
+        N("MHD", "hold", "hold", "vss", "vss", "16u", "0.5u", 1, "sets MH1 in weak inversion"),
+        N("MHO", "hold", "en", "vss", "vss", "0.15u", "0.13u", 1, "MH1 off when on"),
+        N("MH1", "g1", "hold", "x1", "vss", "0.15u", "1u", 1, "g1 to x1: 4 to 140 MOhm"),
+    ])
     s.write(path, GENERATOR)
 
 

@@ -5,9 +5,9 @@ K {}
 V {}
 S {}
 E {}
-T {Cross-coupled pair with split, cascoded tails and matching cascoded PMOS sources.
-deg sets the triode device between the sources. The cascode gates are switched by en,
-so tails and sources are off together in filter mode.} -400 -500 0 0 0.25 0.25 {}
+T {Cross-coupled pair with split, cascoded tails and matching PMOS sources.
+deg sets the triode device between the sources. en switches the tail cascodes and the
+source switches, so tails and sources are off together in filter mode.} -400 -500 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=tp}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=tn}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=deg}
@@ -16,7 +16,6 @@ C {ipin.sym} -400 -240 0 0 {name=p5 lab=enb}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=j1}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=j1c}
 C {ipin.sym} -400 -120 0 0 {name=p8 lab=j2}
-C {ipin.sym} -400 -80 0 0 {name=p9 lab=j2c}
 C {iopin.sym} -400 -40 0 0 {name=p10 lab=vdda}
 C {iopin.sym} -400 0 0 0 {name=p11 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MA
@@ -148,10 +147,10 @@ C {lab_pin.sym} 1380 230 0 1 {name=l37 sig_type=std_logic lab=ncg}
 C {lab_pin.sym} 1340 260 0 0 {name=l38 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1380 290 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 260 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {1u/0.13u: holds the cascodes off in filter mode} 1300 305 0 0 0.18 0.18 {}
+T {1u/0.13u: holds the tail cascodes off in filter mode} 1300 305 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=PA
 l=1u
-w=18u
+w=17.55u
 ng=3
 m=1
 model=sg13_lv_pmos
@@ -161,10 +160,10 @@ C {lab_pin.sym} 20 490 0 1 {name=l41 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 520 0 0 {name=l42 sig_type=std_logic lab=j2}
 C {lab_pin.sym} 20 550 0 1 {name=l43 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 20 520 0 1 {name=l44 sig_type=std_logic lab=vdda}
-T {3 x 6u/1u fingers: 3 j2 units, equal to TA} -60 565 0 0 0.18 0.18 {}
+T {3 x 5.85u/1u: 3 j2 units less the 2.5% its drain at the tank adds} -60 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 520 0 0 {name=PB
 l=1u
-w=18u
+w=17.55u
 ng=3
 m=1
 model=sg13_lv_pmos
@@ -176,7 +175,7 @@ C {lab_pin.sym} 360 550 0 1 {name=l47 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 360 520 0 1 {name=l48 sig_type=std_logic lab=vdda}
 T {same as PA} 280 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 520 0 0 {name=QA
-l=0.5u
+l=0.13u
 w=18u
 ng=3
 m=1
@@ -184,12 +183,12 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 700 490 0 1 {name=l49 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 660 520 0 0 {name=l50 sig_type=std_logic lab=pcg}
+C {lab_pin.sym} 660 520 0 0 {name=l50 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 700 550 0 1 {name=l51 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 700 520 0 1 {name=l52 sig_type=std_logic lab=vdda}
-T {18u/0.5u: cascode and switch; holds PA's drain at the reference's} 620 565 0 0 0.18 0.18 {}
+T {18u/0.13u: a hard-on switch; as a cascode it went triode at slow and its capacitance moved the ratio} 620 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 520 0 0 {name=QB
-l=0.5u
+l=0.13u
 w=18u
 ng=3
 m=1
@@ -197,46 +196,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1040 490 0 1 {name=l53 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1000 520 0 0 {name=l54 sig_type=std_logic lab=pcg}
+C {lab_pin.sym} 1000 520 0 0 {name=l54 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1040 550 0 1 {name=l55 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1040 520 0 1 {name=l56 sig_type=std_logic lab=vdda}
 T {same as QA} 960 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 520 0 0 {name=PG1
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1380 490 0 1 {name=l57 sig_type=std_logic lab=j2c}
-C {lab_pin.sym} 1340 520 0 0 {name=l58 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1380 550 0 1 {name=l59 sig_type=std_logic lab=pcg}
-C {lab_pin.sym} 1380 520 0 1 {name=l60 sig_type=std_logic lab=vdda}
-T {1u/0.13u: passes j2c to the cascode gates} 1300 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=PG2
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 750 0 1 {name=l61 sig_type=std_logic lab=pcg}
-C {lab_pin.sym} -20 780 0 0 {name=l62 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 810 0 1 {name=l63 sig_type=std_logic lab=j2c}
-C {lab_pin.sym} 20 780 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {1u/0.13u: NMOS half of the gate} -60 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 780 0 0 {name=PG3
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 360 750 0 1 {name=l65 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 320 780 0 0 {name=l66 sig_type=std_logic lab=en}
-C {lab_pin.sym} 360 810 0 1 {name=l67 sig_type=std_logic lab=pcg}
-C {lab_pin.sym} 360 780 0 1 {name=l68 sig_type=std_logic lab=vdda}
-T {1u/0.13u: holds the PMOS cascodes off in filter mode} 280 825 0 0 0.18 0.18 {}

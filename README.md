@@ -189,10 +189,10 @@ Other limits:
   noise at slow_cold fell back to ngspice's transient operating point. Small switches now hold them
   in filter mode. In design runs of the top (codes 0, 13, 29, 32, 48, 53, 63, both modes, four
   corners) two of 112 ops, both at slow_cold, still fall back
-  (`doc/failures/amp_reg_filter_mode_float.rst`). In the CI run the fallback shows at slow_cold
-  only, once in fmode, noise and thd and at 6 of the 64 codes of the model bench's filter-mode AC
-  (extracted core). It stands in `signoff/pending` (op-fallback): the block without a DC solution
-  there is not found, and no bench compares those operating points with a settled transient.
+  (`doc/failures/amp_reg_filter_mode_float.rst`). The rest came from the limiter's input gate g1,
+  which only leakage held in filter mode, so the op fell back at slow_cold in fmode, noise, thd and
+  at 6 of the 64 codes of the model bench's filter-mode AC; a weak keeper now ties g1 to x1 with en
+  low (`doc/failures/limiter_g1_float.rst`).
 - The dummy on tn is the limiter's input side alone (`limiter_input`). Its small-signal input
   capacitance with en high is 2.1 fF above the limiter's at tt (limiter bench, `dummy_c_err_ff`),
   because the whole limiter's chain feeds back to its input at the trip point; with en low they

@@ -74,8 +74,8 @@ run), with osc_clk constrained at 400 MHz and clk_ref at 40 MHz.
    through a watchdog that counts 63 osc_clk edges without a reference toggle).
 
 The target count is one constant for every corner and chip: 200 MHz times the
-oscillation-to-filter ratio at tt (0.980, from design runs at tt on the schematic), over 40 MHz,
-times the window length. That gives 314 for 64 cycles and 1254 for 256.
+oscillation-to-filter ratio at tt (0.973, the model bench's at codes 29 and 30 on the extracted
+core), over 40 MHz, times the window length. That gives 311 for 64 cycles and 1245 for 256.
 
 | Search | Window | Time from reset release to done | Source |
 |---|---|---|---|

@@ -18,7 +18,7 @@ The rows run from top to bottom as follows, each centred on the line between the
 | 1 | the two 4u x 4u MIM capacitors of n1, one above each inductor |
 | 2 | PMOS: J2 and M2 of xlp, PA and QA, QB and PB, M2 and J2 of xln |
 | 3 | NMOS: J1, J1C and M1 of xlp, TA, CA, MA, MDEG, MB, CB, TB, M1, J1C and J1 of xln |
-| 4 | small devices: the neg_gm gate switches (NG1 to NG3, PG1 to PG3) and the twelve steering switches |
+| 4 | small devices: the neg_gm cascode gate switches (NG1 to NG3) and the twelve steering switches |
 | 5 to 14 | the DAC array, 10 x 10 unit slots |
 
 The tp half sits left of the centre line and the tn half right of it. Devices right of the line
