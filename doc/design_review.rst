@@ -224,8 +224,8 @@ names the run that covers it. Runs are the project's own benches under ``signoff
        code 0 at slow is 1.37 on a design deck (two units gave 0.99, and the kicked oscillation
        died away, ``doc/failures/neg_gm_two_unit_tails.rst``).
      - startup prints ``margin63``, the pair's conductance over the tank's loss at code 63, at
-       every corner, read through replicas so that it runs on the extracted core; 1.79 at tt, 1.37 at
-       slow, 1.96 at fast and 1.70 at slow_cold in the CI run of 852f03d
+       every corner, read through replicas so that it runs on the extracted core; 1.83 at tt, 1.43 at
+       slow, 1.96 at fast and 1.74 at slow_cold in the CI run of 64c1c98
        (``doc/failures/startup_margin_probe.rst``).
    * - R19
      - The first plan's simulation budget of 7 minutes a corner was ten times too low.

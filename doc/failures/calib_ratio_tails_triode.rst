@@ -99,3 +99,10 @@ The ratio at tt fell from 0.980 to 0.973, so the target counts are now 311 (64 c
 (256 cycles). With them the model bench keeps codes 29, 40, 37 and 20 and reads centre errors of
 0.38, 0.59, 0.29 and 0.69 % at tt, slow, slow_cold and fast, where the slow corner read 1.47 %
 before. M1's move between the modes grew instead (``neg_gm_tail_balance.rst``).
+
+In the CI run of 64c1c98 calib kept codes 29, 40, 20 and 37 with ratios of 0.974, 0.971, 0.976 and
+0.976 and main at 0.4, 0.6, 0.7 and 0.3 %. Over the eight mismatch seeds at tt the model bench
+reads the ratio within 0.9 % of the nominal one for seven seeds, but seed 7 is 1.1 to 1.6 % under
+it at codes 0, 32 and 63 and its centre error is 2.10 %, where the same seeds read 0.04 to 1.02 %
+in the run of 8acb9cc. Which device's mismatch moves seed 7 has not been run down; ratio-spread
+stays in signoff/pending for it.

@@ -28,7 +28,7 @@ real-number model, fed at each corner and seed with curves from transistor runs 
 core; the logic rows from Icarus; the flow rows from cal_ctrl routed in the kit's stock OpenROAD
 flow. All figures come from one run, `.ci/run` (that is, `make test`, `signoff run
 signoff/core.toml` and `signoff run signoff/gyrator_bpf.toml`) in a fresh clone of commit
-8acb9cc with an empty HOME, on 2026-12-25, 8 cores, which took 57 minutes. The table
+64c1c98 with an empty HOME, on 2026-12-25, 8 cores, which took 56 minutes. The table
 is printed by `tools/datasheet_table.py --status` from that run's
 `build/signoff/gyrator_bpf/spec/values.csv`; the rows from tails_off down are the project's own
 (see `doc/design_review.rst`, S1 to S3), the others are the specification's. Both
@@ -39,63 +39,65 @@ about 0.1 % low at 180 MHz and 0.24 % low at 275 MHz, the step error of the tran
 
 | Row | Limit | tt | slow | fast | slow_cold | Mismatch, 8 seeds at tt | Status |
 |---|---|---|---|---|---|---|---|
-| main_tt | ≤ 3 % | 0.6 | – | – | – | – | met |
-| main | ≤ 3 % | 0.6 | 1.45 | 0.35 | 0.6 | – | met |
-| centre | ≤ 3 % | 0.6091 | 1.47 | 0.3647 | 0.611 | – | met |
-| centre_mismatch | ≤ 3 % | – | – | – | – | 0.03865 to 1.016 | met |
-| centre_stretch | ≤ 1.5 % | 0.6091 | 1.47 | 0.3647 | 0.611 | – | met (stretch) |
-| dac_low | ≤ 160 MHz | 114.9 | 98.54 | 133.8 | 101.7 | – | met |
-| dac_low_mismatch | ≤ 160 MHz | – | – | – | – | 112.7 to 118.6 | met |
-| dac_high | ≥ 250 MHz | 315.5 | 260.5 | 372.1 | 274.9 | – | met |
-| dac_high_mismatch | ≥ 250 MHz | – | – | – | – | 309.3 to 324.9 | met |
-| dac_step | ≤ 2.5 % | 2.042 | 2.004 | 1.979 | 2.217 | – | met |
-| dac_step_mismatch | ≤ 2.5 % | – | – | – | – | 1.994 to 2.161 | met |
-| osc_ceiling | ≤ 400 MHz | 315.5 | 260.5 | 372.1 | 274.9 | – | met |
-| osc_ceiling_mismatch | ≤ 400 MHz | – | – | – | – | 309.3 to 324.9 | met |
-| q | ≥ 2 ≤ 4.5 | 2.973 | 2.941 | 2.86 | 3.103 | – | met |
-| stable | ≥ 40 dB | 102.4 | 104.6 | 100.7 | 103.3 | – | met |
-| noise | ≤ 50 nV/rtHz | 32.53 | 33.3 | 31.19 | 31.64 | – | met |
-| thd | ≤ 2 % | 0.224 | 0.142 | 0.2751 | 0.2183 | – | met |
-| startup_low | ≤ 1000 ns | 0.005494 | 0.005556 | 0.005421 | 0.005571 | – | met |
-| startup_high | ≤ 1000 ns | 324.2 | 243.2 | 351.8 | 357.1 | – | met |
-| amp_stable | ≤ 5 % | 0.1629 | 0.6084 | 0.03342 | 1.61 | – | met |
-| power | ≤ 450 uW | 373.7 | – | – | – | – | met |
+| main_tt | ≤ 3 % | 0.4 | – | – | – | – | met |
+| main | ≤ 3 % | 0.4 | 0.6 | 0.7 | 0.3 | – | met |
+| centre | ≤ 3 % | 0.3806 | 0.5869 | 0.691 | 0.2924 | – | met |
+| centre_mismatch | ≤ 3 % | – | – | – | – | 0.1986 to 2.099 | met |
+| centre_stretch | ≤ 1.5 % | 0.3806 | 0.5869 | 0.691 | 0.2924 | – | met (stretch) |
+| dac_low | ≤ 160 MHz | 115.2 | 98.6 | 134.5 | 102.2 | – | met |
+| dac_low_mismatch | ≤ 160 MHz | – | – | – | – | 112.5 to 117.5 | met |
+| dac_high | ≥ 250 MHz | 322.1 | 269.1 | 374.4 | 281.5 | – | met |
+| dac_high_mismatch | ≥ 250 MHz | – | – | – | – | 316.1 to 333.1 | met |
+| dac_step | ≤ 2.5 % | 2.121 | 2.133 | 2.036 | 2.332 | – | met |
+| dac_step_mismatch | ≤ 2.5 % | – | – | – | – | 2.07 to 2.242 | met |
+| osc_ceiling | ≤ 400 MHz | 322.1 | 269.1 | 374.4 | 281.5 | – | met |
+| osc_ceiling_mismatch | ≤ 400 MHz | – | – | – | – | 316.1 to 333.1 | met |
+| q | ≥ 2 ≤ 4.5 | 2.979 | 2.955 | 2.862 | 3.112 | – | met |
+| stable | ≥ 40 dB | 102.2 | 104.6 | 100.5 | 103.1 | – | met |
+| noise | ≤ 50 nV/rtHz | 32.61 | 33.6 | 31.18 | 31.76 | – | met |
+| thd | ≤ 2 % | 0.3214 | 0.2472 | 0.3672 | 0.3333 | – | met |
+| startup_low | ≤ 1000 ns | 0.005498 | 0.005555 | 0.005429 | 0.00557 | – | met |
+| startup_high | ≤ 1000 ns | 325.9 | 254.3 | 348.5 | 359.9 | – | met |
+| amp_stable | ≤ 5 % | 0.222 | 0.1869 | 0.0354 | 0.9728 | – | met |
+| power | ≤ 450 uW | 369 | – | – | – | – | met |
 | bias_start | ≤ 5 us | 1.032 | 1.587 | 0.9314 | 1.407 | – | met |
-| model_match | ≤ 1 % | 0.03878 | 0.02924 | 0.08163 | 0.05453 | – | met |
+| model_match | ≤ 1 % | 0.04016 | 0.03138 | 0.03406 | 0.05428 | – | met |
 | logic_bench | ≤ 0 | 0 | – | – | – | – | met |
 | logic_reset | ≤ 0 | 0 | – | – | – | – | met |
 | flow_setup | ≥ 0 ns | 0.5364 | – | – | – | – | met |
 | flow_hold | ≥ 0 ns | 0.0665 | – | – | – | – | met |
 | flow_drc | ≤ 0 | 0 | – | – | – | – | met |
 | flow_clock | ≥ 400 MHz | 400 | – | – | – | – | met |
-| tails_off | ≤ 1 uA | 0.008449 | 0.02461 | 0.01025 | 0.0003338 | – | met |
-| cal_swing_low | ≥ 5 mV | 6.919 | 5.973 | 7.026 | 5.057 | – | met |
-| cal_swing_high | ≤ 20 mV | 7.044 | 7.403 | 7.308 | 5.338 | – | met |
-| cal_swing_low_mismatch | ≥ 5 mV | – | – | – | – | 6.536 to 8.422 | met |
-| cal_swing_high_mismatch | ≤ 20 mV | – | – | – | – | 6.664 to 8.648 | met |
+| tails_off | ≤ 1 uA | 0.008983 | 0.02486 | 0.01208 | 0.0003345 | – | met |
+| cal_swing_low | ≥ 5 mV | 6.893 | 6.265 | 7.029 | 5.092 | – | met |
+| cal_swing_high | ≤ 20 mV | 7.083 | 7.39 | 7.4 | 5.339 | – | met |
+| cal_swing_low_mismatch | ≥ 5 mV | – | – | – | – | 6.186 to 7.985 | met |
+| cal_swing_high_mismatch | ≤ 20 mV | – | – | – | – | 6.368 to 8.265 | met |
 | search_fail | ≤ 0 | 0 | 0 | 0 | 0 | – | met |
 
 The loop (calib bench: the whole circuit on transistors, cal_ctrl co-simulated in Icarus, 64-cycle
-windows, one target count of 314 at every corner, the tank noise on for the first 1.5 us) kept code
-30, 41, 21 and 38 at tt, slow, fast and slow_cold, with done and no fail, 11.44 us after reset.
-The filter-mode centres at those codes are 201.2, 202.9, 200.7 and 201.2 MHz, and the oscillation-to-filter ratios
-0.981, 0.959, 0.982 and 0.978. The ratio at slow is 2.2 % under tt's, which sets the target, and at slow the counts
-of codes 41 and 42 lie about equally far from the target, so main at slow sits between a code at
-1.45 % and one at about 3 %.
+windows, one target count of 311 at every corner, the tank noise on for the first 1.5 us) kept code
+29, 40, 20 and 37 at tt, slow, fast and slow_cold, with done and no fail, 11.44 us after reset.
+The filter-mode centres at those codes are 199.2, 201.2, 198.6 and 199.4 MHz, and the
+oscillation-to-filter ratios 0.974, 0.971, 0.976 and 0.976, all within 0.3 % of tt's. Before the
+PMOS sources of the pair lost their cascodes the ratio at slow was 2.2 % under tt's and main there
+read 1.45 % or 3 % with the count's phase (`doc/failures/calib_ratio_tails_triode.rst`).
 
 The model bench (AC at all 64 codes and a staircase of the oscillation at eight codes, then the
-model with 256-cycle windows and the target 1254) kept the same codes as calib at every corner and
-read centre errors of 0.04 to 1.02 % over the eight seeds. model_match reads at most 0.082 %
-between the model and the transistors at codes 4, 31 and 58. The logic bench ran 45 checks around
-the model without a failure, the reset test found no unknown output in 35 checks, and the flow
-closed at 400 MHz on osc_clk with 0.54 ns of setup and 0.067 ns of hold slack and no routing
-violation.
+model with 256-cycle windows and the target 1245) kept the same codes as calib at every corner and
+read centre errors of 0.20 to 2.10 % over the eight seeds. Seed 7 is the outlier: its ratio is
+1.1 to 1.6 % under the nominal tt ratio at codes 0, 32 and 63, where the other seeds stay within
+0.9 %, and its centre error is 2.10 %; in the run of 8acb9cc, before the change of the sources, the
+seeds read 0.04 to 1.02 %. model_match reads at most 0.054 % between the model and the transistors
+at codes 4, 31 and 58. The logic bench ran 45 checks around the model without a failure, the reset
+test found no unknown output in 35 checks, and the flow closed at 400 MHz on osc_clk with 0.54 ns
+of setup and 0.067 ns of hold slack and no routing violation.
 
 The startup bench prints the start-up margin at code 63, the pair's conductance over the tank's
-loss at the calibration operating point: 1.79 at tt, 1.37 at slow, 1.96 at fast and 1.70 at
+loss at the calibration operating point: 1.83 at tt, 1.43 at slow, 1.96 at fast and 1.74 at
 slow_cold. amp_stable is read on the noiseless continuation; with the noise on, the envelope varies
-by 26.4, 32.1, 27.1 and 36.9 % (amp_ripple_noise_pct, same order). After a code step from 31 to 32
-the envelope overshoots by 5.1 to 8.2 % and is back within 2 % after 42 to 81 ns.
+by 18.9, 34.5, 34.9 and 31.3 % (amp_ripple_noise_pct, same order). After a code step from 31 to 32
+the envelope overshoots by 6.3 to 9.9 % and is back within 2 % after 43 to 128 ns.
 
 Not run by sign-off: the limiter and sf_out benches, as no row uses them.
 
@@ -164,21 +166,17 @@ Everything below stands in `signoff/pending` with its reason.
 Goals of the plan that are not met yet, also in `signoff/pending` (no row of the specification
 judges them):
 
-- The oscillation-to-filter ratio at the kept code is 0.981 at tt, 0.959 at slow and 0.978 at
-  slow_cold (calib), 2.2 % apart at slow against the plan's 1 %. At slow the counts of codes 41 and
-  42 lie about equally far from the target, so main there lands at 1.45 % or at its 3 % limit as
-  the count's phase falls: a 0.02 % change of the transient's step control moved it to code 42
-  (`doc/bench_times.md`). g(n1) is 8.4 uS at tt (fmode, schematic of e2e40f3), above the 6 uS aimed at, and fmode's qs
-  reads 12.9 to 16.5 against about 20 (CI run, extracted core).
-- M1's current moves 0.58 % at tt, 1.06 % at slow and 2.58 % at slow_cold between the modes
-  (fmode's m1_shift_pct) against 0.5 %, and 1.5 to 3.0 % at three of the four crossings
-  (`doc/crossings.md`). fmode's smallest headroom, margin_mv, is negative at slow (-35.7 mV) and
-  fast (-7.7 mV): some device of the inductor stacks leaves saturation there, which has not been
-  found yet.
-- calib at fast took 35.6 minutes in the CI run, against a budget of 35 minutes a corner (the
-  other corners 26.3 to 29.7, dacsweep 9.1 to 10.0 a run, the whole run 57 minutes;
-  `doc/bench_times.md`). With the logic co-simulated, ngspice cuts the step at every kit-buffer
-  edge; a looser charge tolerance undoes that but moves the kept code at slow, so it was not kept.
+- The oscillation-to-filter ratio is within 0.7 % of tt's at codes 0, 32 and 63 at the four
+  corners, but one of the eight mismatch seeds (seed 7) is 1.1 to 1.6 % under it, against the
+  plan's 1 % at every corner and seed (model bench). g(n1) stays above the 6 uS aimed at (fmode's
+  qs 13.0 to 16.6 against about 20), though its loss moves the ratio by at most 0.3 % between
+  corners.
+- M1's current moves between the modes by at most 0.48 % at code 63, but by 1.05 to 4.09 % at
+  code 0 and up to 1.25 % at code 32 (fmode's m1_shift_pct 2.04, 1.05, 2.47 and 4.09 % at tt, slow,
+  fast and slow_cold), against 0.5 %, and 0.9 to 4.1 % at the four crossings (`doc/crossings.md`).
+  fmode's smallest headroom, margin_mv, is negative at slow (-35.7 mV) and fast (-7.7 mV): J1C
+  leaves saturation at code 63 there, and J1 under it is short where J1C is not
+  (`doc/failures/active_inductor_j1_stack_headroom.rst`).
 
 Other limits:
 

@@ -1,36 +1,39 @@
 # Bench times
 
-Minutes of each bench run in the CI run of 8acb9cc (`.ci/run` in a fresh clone with an empty HOME,
+Minutes of each bench run in the CI run of 64c1c98 (`.ci/run` in a fresh clone with an empty HOME,
 8 cores, eight runs at a time, extracted core), from its run folders, written by `python3
 tools/bench_times.py build/signoff/gyrator_bpf` after the run had ended. A run starts when sign-off
 writes its command line and ends with the last file written in its folder; the samples column is
 the longest of the eight mismatch runs at tt. logic, reset and flow run once, with no corner, and
 stand under tt. Runs that sign-off made for the three planted faults are not in the table; that
-stage took 9.3 minutes. The whole CI run took 57 minutes, of which signoff/gyrator_bpf.toml's spec
-stage took 47.6.
+stage took 8.1 minutes. The whole CI run took 56 minutes, of which signoff/gyrator_bpf.toml's spec
+stage took 48.1.
 
 | Bench | fast | slow | slow_cold | tt | tt samples |
 |---|---|---|---|---|---|
 | bias | 0.0 | 0.0 | 0.0 | 0.0 | – |
-| calib | 35.6 | 26.3 | 26.6 | 29.7 | – |
-| dacsweep | 10.0 | 9.2 | 9.1 | 9.7 | 10.0 |
-| flow | – | – | – | 4.1 | – |
-| fmode | 3.1 | 2.9 | 3.4 | 2.9 | – |
+| calib | 34.8 | 24.3 | 25.1 | 27.6 | – |
+| dacsweep | 10.8 | 9.3 | 9.4 | 9.8 | 10.6 |
+| flow | – | – | – | 4.6 | – |
+| fmode | 3.2 | 2.9 | 3.2 | 3.1 | – |
 | logic | – | – | – | 0.0 | – |
-| model | 3.7 | 3.2 | 4.4 | 3.5 | 4.5 |
-| model_match | 4.3 | 3.7 | 4.6 | 4.1 | – |
-| noise | 0.4 | 0.4 | 0.5 | 0.4 | – |
+| model | 3.4 | 2.9 | 3.1 | 3.1 | 3.4 |
+| model_match | 5.5 | 5.3 | 5.5 | 5.3 | – |
+| noise | 0.3 | 0.3 | 0.4 | 0.3 | – |
 | power | – | – | – | 0.7 | – |
 | reset | – | – | – | 0.0 | – |
-| startup | 9.3 | 8.4 | 8.1 | 8.7 | – |
-| thd | 3.0 | 3.4 | 3.8 | 3.4 | – |
+| startup | 11.6 | 10.6 | 10.6 | 11.4 | – |
+| thd | 3.5 | 3.4 | 3.9 | 3.4 | – |
+
+calib at fast took 34.8 minutes, inside its budget of 35 minutes a corner, but only just: in the CI
+runs of 8acb9cc and 852f03d, with the same loop deck on the earlier neg_gm, it took 35.6 and 39.4
+minutes.
 
 In the CI run of 852f03d, with the same benches but for model, model_match, logic, reset and flow,
-calib took 39.4 minutes at fast and the whole run 45 minutes; the run-to-run spread comes from the
-load of the other runs beside it.
+the whole run took 45 minutes; the run-to-run spread of calib comes from the load of the other runs
+beside it.
 
-calib at fast is over its budget of 35 minutes a corner in both runs (`signoff/pending`, ci-time).
-The loop deck there takes 13,800 to 15,300 timepoints a microsecond once the noise is cut (`signoff sim` of calib
+Why calib at fast is the longest run was traced on the earlier runs. The loop deck there takes 13,800 to 15,300 timepoints a microsecond once the noise is cut (`signoff sim` of calib
 at fast), where the dacsweep deck held at code 32 at fast takes 10,200 at the same step ceiling.
 Copies of the loop deck at fast (extracted core, design runs three at a time), run to 2.1 us and
 counted from 1.6 us, separate the cause:

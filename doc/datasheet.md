@@ -8,7 +8,7 @@ oscillator, counts it against the 40 MHz reference and sets the DAC code. The fi
 that code with the negative conductance, the amplitude regulator and the limiter off.
 
 Every figure on this page names its run. "CI run" means `.ci/run` in a fresh clone of commit
-8acb9cc with an empty HOME, 8 cores (the README gives its date and length). Transistor figures
+64c1c98 with an empty HOME, 8 cores (the README gives its date and length). Transistor figures
 come from the resonator core extracted from its layout (capacitance only) with the other blocks
 schematic; model figures come from the real-number model fed with those transistor curves.
 
@@ -91,48 +91,48 @@ The core's own row, core_power, is in `signoff/core.toml` (167.4 uW at tt, limit
 
 | Row | Limit | tt | slow | fast | slow_cold | Mismatch, 8 seeds at tt | Margin | Source |
 |---|---|---|---|---|---|---|---|---|
-| main_tt | ≤ 3 % | 0.6 | – | – | – | – | 2.4 % | extracted core, schematic blocks |
-| main | ≤ 3 % | 0.6 | 1.45 | 0.35 | 0.6 | – | 1.55 % | extracted core, schematic blocks |
-| centre | ≤ 3 % | 0.6091 | 1.47 | 0.3647 | 0.611 | – | 1.53 % | model, curves from the extracted core |
-| centre_mismatch | ≤ 3 % | – | – | – | – | 0.03865 to 1.016 | 1.984 % | model, curves from the extracted core |
-| centre_stretch | ≤ 1.5 % | 0.6091 | 1.47 | 0.3647 | 0.611 | – | 0.03 % (stretch) | model, curves from the extracted core |
-| dac_low | ≤ 160 MHz | 114.9 | 98.54 | 133.8 | 101.7 | – | 26.16 MHz | extracted core, schematic blocks |
-| dac_low_mismatch | ≤ 160 MHz | – | – | – | – | 112.7 to 118.6 | 41.44 MHz | extracted core, schematic blocks |
-| dac_high | ≥ 250 MHz | 315.5 | 260.5 | 372.1 | 274.9 | – | 10.53 MHz | extracted core, schematic blocks |
-| dac_high_mismatch | ≥ 250 MHz | – | – | – | – | 309.3 to 324.9 | 59.34 MHz | extracted core, schematic blocks |
-| dac_step | ≤ 2.5 % | 2.042 | 2.004 | 1.979 | 2.217 | – | 0.283 % | extracted core, schematic blocks |
-| dac_step_mismatch | ≤ 2.5 % | – | – | – | – | 1.994 to 2.161 | 0.339 % | extracted core, schematic blocks |
-| osc_ceiling | ≤ 400 MHz | 315.5 | 260.5 | 372.1 | 274.9 | – | 27.86 MHz | extracted core, schematic blocks |
-| osc_ceiling_mismatch | ≤ 400 MHz | – | – | – | – | 309.3 to 324.9 | 75.15 MHz | extracted core, schematic blocks |
-| q | ≥ 2 ≤ 4.5 | 2.973 | 2.941 | 2.86 | 3.103 | – | 0.8597 | extracted core, schematic blocks |
-| stable | ≥ 40 dB | 102.4 | 104.6 | 100.7 | 103.3 | – | 60.67 dB | extracted core, schematic blocks |
-| noise | ≤ 50 nV/rtHz | 32.53 | 33.3 | 31.19 | 31.64 | – | 16.7 nV/rtHz | extracted core, schematic blocks |
-| thd | ≤ 2 % | 0.224 | 0.142 | 0.2751 | 0.2183 | – | 1.725 % | extracted core, schematic blocks |
-| startup_low | ≤ 1000 ns | 0.005494 | 0.005556 | 0.005421 | 0.005571 | – | 1000 ns | extracted core, schematic blocks |
-| startup_high | ≤ 1000 ns | 324.2 | 243.2 | 351.8 | 357.1 | – | 642.9 ns | extracted core, schematic blocks |
-| amp_stable | ≤ 5 % | 0.1629 | 0.6084 | 0.03342 | 1.61 | – | 3.39 % | extracted core, schematic blocks |
-| power | ≤ 450 uW | 373.7 | – | – | – | – | 76.34 uW | extracted core, schematic blocks |
+| main_tt | ≤ 3 % | 0.4 | – | – | – | – | 2.6 % | extracted core, schematic blocks |
+| main | ≤ 3 % | 0.4 | 0.6 | 0.7 | 0.3 | – | 2.3 % | extracted core, schematic blocks |
+| centre | ≤ 3 % | 0.3806 | 0.5869 | 0.691 | 0.2924 | – | 2.309 % | model, curves from the extracted core |
+| centre_mismatch | ≤ 3 % | – | – | – | – | 0.1986 to 2.099 | 0.901 % | model, curves from the extracted core |
+| centre_stretch | ≤ 1.5 % | 0.3806 | 0.5869 | 0.691 | 0.2924 | – | 0.809 % (stretch) | model, curves from the extracted core |
+| dac_low | ≤ 160 MHz | 115.2 | 98.6 | 134.5 | 102.2 | – | 25.52 MHz | extracted core, schematic blocks |
+| dac_low_mismatch | ≤ 160 MHz | – | – | – | – | 112.5 to 117.5 | 42.51 MHz | extracted core, schematic blocks |
+| dac_high | ≥ 250 MHz | 322.1 | 269.1 | 374.4 | 281.5 | – | 19.14 MHz | extracted core, schematic blocks |
+| dac_high_mismatch | ≥ 250 MHz | – | – | – | – | 316.1 to 333.1 | 66.13 MHz | extracted core, schematic blocks |
+| dac_step | ≤ 2.5 % | 2.121 | 2.133 | 2.036 | 2.332 | – | 0.168 % | extracted core, schematic blocks |
+| dac_step_mismatch | ≤ 2.5 % | – | – | – | – | 2.07 to 2.242 | 0.258 % | extracted core, schematic blocks |
+| osc_ceiling | ≤ 400 MHz | 322.1 | 269.1 | 374.4 | 281.5 | – | 25.58 MHz | extracted core, schematic blocks |
+| osc_ceiling_mismatch | ≤ 400 MHz | – | – | – | – | 316.1 to 333.1 | 66.89 MHz | extracted core, schematic blocks |
+| q | ≥ 2 ≤ 4.5 | 2.979 | 2.955 | 2.862 | 3.112 | – | 0.8618 | extracted core, schematic blocks |
+| stable | ≥ 40 dB | 102.2 | 104.6 | 100.5 | 103.1 | – | 60.46 dB | extracted core, schematic blocks |
+| noise | ≤ 50 nV/rtHz | 32.61 | 33.6 | 31.18 | 31.76 | – | 16.4 nV/rtHz | extracted core, schematic blocks |
+| thd | ≤ 2 % | 0.3214 | 0.2472 | 0.3672 | 0.3333 | – | 1.633 % | extracted core, schematic blocks |
+| startup_low | ≤ 1000 ns | 0.005498 | 0.005555 | 0.005429 | 0.00557 | – | 1000 ns | extracted core, schematic blocks |
+| startup_high | ≤ 1000 ns | 325.9 | 254.3 | 348.5 | 359.9 | – | 640.1 ns | extracted core, schematic blocks |
+| amp_stable | ≤ 5 % | 0.222 | 0.1869 | 0.0354 | 0.9728 | – | 4.027 % | extracted core, schematic blocks |
+| power | ≤ 450 uW | 369 | – | – | – | – | 81.03 uW | extracted core, schematic blocks |
 | bias_start | ≤ 5 us | 1.032 | 1.587 | 0.9314 | 1.407 | – | 3.413 us | extracted core, schematic blocks |
-| model_match | ≤ 1 % | 0.03878 | 0.02924 | 0.08163 | 0.05453 | – | 0.9184 % | model against the extracted core |
+| model_match | ≤ 1 % | 0.04016 | 0.03138 | 0.03406 | 0.05428 | – | 0.9457 % | model against the extracted core |
 | logic_bench | ≤ 0 | 0 | – | – | – | – | 0 | RTL and model, Icarus |
 | logic_reset | ≤ 0 | 0 | – | – | – | – | 0 | RTL, Icarus |
 | flow_setup | ≥ 0 ns | 0.5364 | – | – | – | – | 0.5364 ns | routed cal_ctrl, OpenROAD |
 | flow_hold | ≥ 0 ns | 0.0665 | – | – | – | – | 0.0665 ns | routed cal_ctrl, OpenROAD |
 | flow_drc | ≤ 0 | 0 | – | – | – | – | 0 | routed cal_ctrl, OpenROAD |
 | flow_clock | ≥ 400 MHz | 400 | – | – | – | – | 0 MHz | routed cal_ctrl, OpenROAD |
-| tails_off | ≤ 1 uA | 0.008449 | 0.02461 | 0.01025 | 0.0003338 | – | 0.9754 uA | extracted core, schematic blocks |
-| cal_swing_low | ≥ 5 mV | 6.919 | 5.973 | 7.026 | 5.057 | – | 0.057 mV | extracted core, schematic blocks |
-| cal_swing_high | ≤ 20 mV | 7.044 | 7.403 | 7.308 | 5.338 | – | 12.6 mV | extracted core, schematic blocks |
-| cal_swing_low_mismatch | ≥ 5 mV | – | – | – | – | 6.536 to 8.422 | 1.536 mV | extracted core, schematic blocks |
-| cal_swing_high_mismatch | ≤ 20 mV | – | – | – | – | 6.664 to 8.648 | 11.35 mV | extracted core, schematic blocks |
+| tails_off | ≤ 1 uA | 0.008983 | 0.02486 | 0.01208 | 0.0003345 | – | 0.9751 uA | extracted core, schematic blocks |
+| cal_swing_low | ≥ 5 mV | 6.893 | 6.265 | 7.029 | 5.092 | – | 0.092 mV | extracted core, schematic blocks |
+| cal_swing_high | ≤ 20 mV | 7.083 | 7.39 | 7.4 | 5.339 | – | 12.6 mV | extracted core, schematic blocks |
+| cal_swing_low_mismatch | ≥ 5 mV | – | – | – | – | 6.186 to 7.985 | 1.186 mV | extracted core, schematic blocks |
+| cal_swing_high_mismatch | ≤ 20 mV | – | – | – | – | 6.368 to 8.265 | 11.73 mV | extracted core, schematic blocks |
 | search_fail | ≤ 0 | 0 | 0 | 0 | 0 | – | 0 | extracted core, schematic blocks |
 
-The search on transistors (calib) kept code 30, 41, 21 and 38 (tt, slow, fast, slow_cold), whose filter-mode
-centres are 201.2, 202.9, 200.7 and 201.2 MHz, with oscillation-to-filter ratios of 0.981, 0.959, 0.982 and 0.978. The model, run
-with the 256-cycle window on curves from the same corner's transistors, kept the same codes. Its
-ratio is 0.984, 0.980 and 0.956 at codes 0, 32 and 63 at tt, and 0.982, 0.966 and 0.946 at slow.
-The model's oscillation frequency agrees with the transistors within 0.082 % at codes 4, 31 and 58
-(model_match). The logic bench ran 45 checks and the reset test 35, with no failure and no unknown
+The search on transistors (calib) kept code 29, 40, 20 and 37 (tt, slow, fast, slow_cold), whose
+filter-mode centres are 199.2, 201.2, 198.6 and 199.4 MHz, with oscillation-to-filter ratios of
+0.974, 0.971, 0.976 and 0.976. The model, run with the 256-cycle window on curves from the same
+corner's transistors, kept the same codes. Its ratio is 0.980, 0.973 and 0.970 at codes 0, 32 and
+63 at tt, and 0.975, 0.972 and 0.971 at slow. The model's oscillation frequency agrees with the
+transistors within 0.054 % at codes 4, 31 and 58 (model_match). The logic bench ran 45 checks and the reset test 35, with no failure and no unknown
 output.
 
 ## Curves
@@ -146,8 +146,8 @@ files of the CI run, extracted core, nominal devices. The model is built on thes
 ![Oscillation frequency against DAC code at four corners](dac_curve.png)
 
 Oscillation frequency against code, from the dacsweep bench of the CI run (extracted core, nominal
-devices). The range is 114.9 to 315.5 MHz at tt, 98.5 to 260.5 MHz at slow, 133.8 to 372.1 MHz at
-fast and 101.7 to 274.9 MHz at slow_cold. The transient reads these about 0.1 % low at 180 MHz and
+devices). The range is 115.2 to 322.1 MHz at tt, 98.6 to 269.1 MHz at slow,
+134.5 to 374.4 MHz at fast and 102.2 to 281.5 MHz at slow_cold. The transient reads these about 0.1 % low at 180 MHz and
 0.24 % low at 275 MHz (step error, `doc/failures/noise_breakpoints.rst`).
 
 ![Filter response at the calibrated code at four corners](response.png)
@@ -163,7 +163,7 @@ with its steering switches below, the units placed common-centroid with dummies.
 
 ## Known limits
 
-The open items are listed in the README and in `signoff/pending`. The oscillation-to-filter ratio
-at the kept code falls from 0.981 at tt to 0.959 at slow, so at slow the search lands between two
-codes whose counts are about equally far from the target, and the centre reads 1.45 % or about 3 %
-depending on the count's phase. M1's current moves up to 2.6 % between the modes at slow_cold.
+The open items are listed in the README and in `signoff/pending`. Over the eight mismatch seeds
+at tt the calibrated centre of the model lies 0.20 to 2.10 % from 200 MHz; the worst seed's
+oscillation-to-filter ratio is 1.1 to 1.6 % under the nominal one. M1's current moves up to 4.1 %
+between the modes at code 0 at slow_cold, which the ratio already contains.

@@ -57,19 +57,20 @@ dummy, so bit 0 alone is off centre, by half a slot.
 
 ## Results
 
-All figures are from `signoff run signoff/core.toml` on the layout of this commit (extracted,
-parasitics "c"), which ended `SIGNOFF PASS`.
+All figures are from the CI run of 64c1c98: `signoff run signoff/core.toml` (extracted, parasitics
+"c"), which ended `SIGNOFF PASS`. The per-net wiring is the sum of the extracted capacitances on
+each net in the core subcircuit that the same run's fmode bench simulated.
 
 | Item | Result |
 |---|---|
-| Size | 149.9 um x 142.3 um (21,331 um²) |
+| Size | 147.5 um x 140.9 um (20,783 um²) |
 | DRC, kit KLayout deck | no violation |
-| LVS | 73 devices and 26 ports match |
-| Wiring capacitance, all nets | 1487.2 fF |
-| Wiring on tp / tn | 60.3 fF / 63.9 fF |
-| Wiring on xlp_n1 / xln_n1 | 34.8 fF / 34.1 fF |
-| Wiring on xlp_dj1 / xln_dj1 | 7.6 fF / 8.6 fF |
-| Wiring on sa / sb | 30.8 fF / 26.0 fF |
+| LVS | 69 devices and 25 ports match |
+| Wiring capacitance, all nets | 1449.4 fF |
+| Wiring on tp / tn | 61.8 fF / 62.8 fF |
+| Wiring on xlp_n1 / xln_n1 | 31.2 fF / 33.9 fF |
+| Wiring on xlp_dj1 / xln_dj1 | 7.2 fF / 8.2 fF |
+| Wiring on sa / sb | 29.1 fF / 26.0 fF |
 | core_power, code 32, filter mode, tt | 167.4 uW (at most 450 uW) |
 
 The sa and sb loads differ because MDEG sits on the centre line with five drain stripes on sa and
