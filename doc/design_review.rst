@@ -160,7 +160,8 @@ names the run that covers it. Runs are the project's own benches under ``signoff
        and 0.977 at tt, slow, fast and slow_cold, and main reads 3.0% at slow, at its limit; the
        ratio's spread stayed open. Linear AC at the operating points of both modes traced the
        spread at slow to the neg_gm tails and PMOS cascodes, out of saturation in calibration
-       there. With the PMOS cascodes turned into switches the model bench reads the ratio within
+       there. With the PMOS cascodes turned into switches the model bench (CI run of 64c1c98,
+       extracted core) reads the ratio within
        0.7% of tt at codes 0, 32 and 63 at every corner (``doc/failures/calib_ratio_tails_triode.rst``).
    * - R11
      - With the tank noise on, the envelope varies 22 to 30%, so amp_stable measured noise.

@@ -73,7 +73,7 @@ current than its reference at mid codes, so PA is 17.55u instead of 18u. The cas
 PG1 to PG3 went with it, and so did the j2c line into the core. The NMOS tails keep their cascodes
 (CA at -61 mV at code 32 at slow matters far less, by the linear runs).
 
-The model bench on the extracted core (runs of the change) then reads:
+The model bench on the extracted core (CI run of 64c1c98) then reads:
 
 .. list-table::
    :header-rows: 1

@@ -27,4 +27,10 @@ the diode MHD, fed 70 to 230 nA through MHP, and MHO grounds hold with en high, 
 calibration. The keeper gives g1 7 nS at slow_cold and 220 nS at fast, and g1 now sits within
 25 uV of x1. At code 38 at slow_cold the filter centre moved by one step of the 27.5 kHz grid
 (201.23 to 201.21 MHz) and Q from 3.1031 to 3.1030. All 64 filter-mode ops at slow_cold converge
-without the fallback (design deck of the top, extracted core).
+without the fallback (design deck of the top, extracted core of b536aa7 with the keeper added).
+
+The keeper's bias is the limiter's whole current in filter mode now: the limiter bench
+(`signoff sim`, schematic limiter, netlists of 64c1c98) reads i_off_na 143 nA at tt and 228 nA at
+fast, against 0.14 and 1.08 nA before (b536aa7). The bench's first cycles at fast start from a
+different g1, so its hi and lo spans widen (hi from 0.86 V), but t_valid_ns is unchanged at
+35.7 ns.

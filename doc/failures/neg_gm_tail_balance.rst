@@ -53,8 +53,12 @@ gave no start-up at code 63 at slow, ``neg_gm_two_unit_tails.rst``). m1-shift st
 signoff/pending.
 
 The ratio fix of ``calib_ratio_tails_triode.rst`` turned QA into a switch, so PA now copies its
-reference at the tank's drain voltage. Its width (17.55u, 2.5 % under three units) centres the
-balance at mid codes. fmode on the extracted core then reads:
+reference at the tank's drain voltage. At 18u it gave 2 to 8 % more than the tails, and M1 moved
+1.6 to 6.1 % (operating points on the schematic, all four corners), so it is 17.55u, 2.5 % under three units, which centres
+the balance at mid codes. Turning the tail cascodes CA and CB into switches as well was tried and
+dropped: TA at the pair's source voltage then gave 1 to 20 % more than the sources,
+and M1 moved up to 17 %. fmode on the
+extracted core (CI run of 64c1c98) then reads:
 
 .. list-table:: M1's move between the modes (%)
    :header-rows: 1

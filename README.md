@@ -168,7 +168,7 @@ judges them):
 
 - The oscillation-to-filter ratio is within 0.7 % of tt's at codes 0, 32 and 63 at the four
   corners, but one of the eight mismatch seeds (seed 7) is 1.1 to 1.6 % under it, against the
-  plan's 1 % at every corner and seed (model bench). g(n1) stays above the 6 uS aimed at (fmode's
+  plan's 1 % at every corner and seed (model bench, CI run). g(n1) stays above the 6 uS aimed at (fmode's
   qs 13.0 to 16.6 against about 20), though its loss moves the ratio by at most 0.3 % between
   corners.
 - M1's current moves between the modes by at most 0.48 % at code 63, but by 1.05 to 4.09 % at

@@ -3,7 +3,7 @@
 The sign-off corners hold slow transistors with slow passives and fast with fast. The crossings below
 are the cases between them that the specification's ranges allow. Each block's shortest bench ran
 once at each crossing with `make crossings CROSSINGS_FLAGS="--samples 0 -j 1"` on the extracted
-core and the schematic netlists of the other blocks, after the PMOS sources of neg_gm became plain
+core and the schematic netlists of the other blocks of 64c1c98, after the PMOS sources of neg_gm became plain
 mirrors behind switches (benches/crossings.toml, outside CI).
 
 | Crossing | Transistors | Supply | Temperature | Passives |
