@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl layout check test demo crossings settle spread clean
+.PHONY: all netlist rtl layout check test demo crossings settle spread receiver mismatch-split clean
 
 all: netlist rtl layout
 
@@ -71,6 +71,16 @@ build/crossings/%.done: all
 settle: all
 	signoff sim benches/crossings.toml settle --corner tt
 	signoff sim benches/crossings.toml settle --corner slow_cold
+
+# The datasheet's receiver figures at tt: gain, rejection, delay, impedances, noise figure, compression
+# and intercept
+receiver: all
+	signoff sim benches/crossings.toml receiver receiver_tones --corner tt --out build/receiver
+
+# The ratio of mismatch sample SEED with the MOS mismatch on one block at a time
+SEED ?= 7
+mismatch-split: all
+	SPLIT_SEED=$(SEED) signoff sim benches/crossings.toml mismatch_split --corner tt --out build/mismatch_split
 
 demo: all
 	signoff sim signoff/gyrator_bpf.toml calib --corner tt

@@ -54,7 +54,7 @@ def code_pins(schedule):
     return "\n".join(lines) + "\n"
 
 
-def decks(codes):
+def decks(codes, filter_codes=range(model_curves.CODES)):
     header = Path(os.environ["SIGNOFF_HEADER"])
     cells = Path(os.environ["SIGNOFF_NETLIST"])
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -65,7 +65,7 @@ def decks(codes):
 
     # filter mode at every code, the code pins altered between runs
     sweeps = ["set wr_singlescale", "set wr_vecnames", "let high = vddd_level"]
-    for code in range(model_curves.CODES):
+    for code in filter_codes:
         sweeps += [f"alter vc{bit} dc = {'high' if code >> bit & 1 else '0'}" for bit in range(6)]
         sweeps += [f"ac {SWEEP}", "let mag = abs(v(outp) - v(outn))", f"wrdata ac{code:02d}.txt mag",
                    "destroy all"]
