@@ -4,8 +4,8 @@
 // oscillation over a window of reference cycles at each trial code, and runs a successive
 // approximation from the MSB that keeps a bit when the count does not exceed the target. The
 // nearer of the result and its upper neighbour is kept, then the oscillator is switched off and
-// done rises, or fail rises with the code back at 32 when the counts make no sense or the reference
-// stops.
+// done rises, or fail rises with the code back at 32 when the counts make no sense, the reference
+// stops or the sequencer finds itself in a state it cannot reach.
 module cal_ctrl #(
     // Waits from the settle bench: the frequency is within 0.01 % of its final value 650 ns after
     // the enable, and within 0.06 % 110 ns after a step of 16 codes, at tt and slow_cold.
@@ -32,6 +32,7 @@ module cal_ctrl #(
                                 (SETTLE_CYCLES > LONG_WINDOW) ? SETTLE_CYCLES : LONG_WINDOW;
   localparam int TIMER_BITS = $clog2(LONGEST_WAIT + 1);
 
+  // Kept out of Yosys's FSM recoding, which would drop the illegal-state check as unreachable
   typedef enum logic [2:0] {
     BEGIN,
     WAIT,
@@ -42,6 +43,7 @@ module cal_ctrl #(
     IDLE
   } state_t;
 
+  (* fsm_encoding = "none" *)
   state_t                  state;
   logic [TIMER_BITS-1:0]   timer;
   logic                    final_count;
@@ -54,12 +56,26 @@ module cal_ctrl #(
   logic                    count_clear;
   logic [11:0]             count_at_result, count_before, count_above;
 
+  // Reset synchroniser
+  // rst_n clears the reference domain at once, but its release reaches that domain only on a
+  // clk_ref edge, so the recovery and removal of every reference flop are timed paths.
+  logic rst_meta, ref_rst_n;
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      rst_meta <= 1'b0;
+      ref_rst_n <= 1'b0;
+    end else begin
+      rst_meta <= 1'b1;
+      ref_rst_n <= rst_meta;
+    end
+
   // cal_start synchroniser, on the free-running reference
   logic start_meta, start_sync, start_last;
   logic start_pulse;
 
-  always_ff @(posedge clk_ref or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk_ref or negedge ref_rst_n)
+    if (!ref_rst_n) begin
       start_meta <= 1'b0;
       start_sync <= 1'b0;
       start_last <= 1'b0;
@@ -74,8 +90,8 @@ module cal_ctrl #(
   // Reference toggle, watched from the oscillator domain
   logic ref_toggle;
 
-  always_ff @(posedge clk_ref or negedge rst_n)
-    if (!rst_n) ref_toggle <= 1'b0;
+  always_ff @(posedge clk_ref or negedge ref_rst_n)
+    if (!ref_rst_n) ref_toggle <= 1'b0;
     else ref_toggle <= ~ref_toggle;
 
   // Reference clock gate
@@ -90,8 +106,10 @@ module cal_ctrl #(
   // Oscillator domain
   // Every flop here is cleared by count_clear between windows, without osc_clk, so that an
   // oscillation that stopped during the last window cannot leave an old count or enable behind.
-  // count_clear is set by rst_n as well, and it makes a clean reset edge here even when the
-  // simulation starts with rst_n already low.
+  // count_clear is set by reset as well, and it makes a clean reset edge here even when the
+  // simulation starts with rst_n already low. Its release comes from a reference flop while the
+  // window is shut, when every flop here already holds its reset value as its next state, so a
+  // release close to an osc_clk edge cannot move any of them.
   logic        osc_rst_n;
   logic        window_meta, window_sync;
   logic [5:0]  count_low, count_high;
@@ -128,6 +146,8 @@ module cal_ctrl #(
   // reset, so the oscillator domain also counts its own edges since the last reference toggle it
   // saw. 63 edges are 157 ns at 400 MHz, six reference cycles. Only reset and a new start clear
   // it. neg_en_q is static whenever the watchdog can fire, because its clock has stopped then.
+  // watch_clear falls while ref_toggle may be high, so a release close to an osc_clk edge can only
+  // make the synchroniser's first stage resolve late or leave since_toggle one count short.
   logic       watch_clear;
   logic       watch_rst_n;
   logic [1:0] toggle_sync;
@@ -156,8 +176,8 @@ module cal_ctrl #(
   // shut after a stopped reference.
   logic lost_meta, lost_sync;
 
-  always_ff @(posedge clk_gated or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk_gated or negedge ref_rst_n)
+    if (!ref_rst_n) begin
       lost_meta <= 1'b0;
       lost_sync <= 1'b0;
     end else if (start_pulse) begin
@@ -216,9 +236,17 @@ module cal_ctrl #(
                       ((kept == 6'd0 || kept == 6'd63) && {error_kept, 1'b0} > {1'b0, step}) ||
                       (step > {4'd0, count_at_result[11:4]});
 
+  // Sequencer check
+  // trial_bit holds one bit from the start of a search to its end, so a state outside the enum or
+  // an empty trial_bit outside idle means the flops were upset. Either one would let the search
+  // run on for ever with the oscillator enabled, so both end it in fail.
+  logic upset;
+
+  assign upset = (state > IDLE) || (state != IDLE && trial_bit == '0);
+
   // Search sequencer
-  always_ff @(posedge clk_gated or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk_gated or negedge ref_rst_n)
+    if (!ref_rst_n) begin
       state <= BEGIN;
       timer <= '0;
       final_count <= 1'b0;
@@ -249,11 +277,12 @@ module cal_ctrl #(
       long_q <= win_long;
       window <= 1'b0;
       count_clear <= 1'b1;
-    end else if (lost_sync) begin
+    end else if (lost_sync || upset) begin
       state <= IDLE;
       code_q <= CODE_RESET;
       neg_en_q <= 1'b0;
       lim_en_q <= 1'b0;
+      done_q <= 1'b0;
       fail_q <= 1'b1;
       window <= 1'b0;
       count_clear <= 1'b1;
@@ -306,10 +335,10 @@ module cal_ctrl #(
               count_above <= count;
             end
             result <= result_next;
-            trial_bit <= trial_bit >> 1;
             count_clear <= 1'b1;
             timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
             if (!trial_bit[0]) begin
+              trial_bit <= trial_bit >> 1;
               code_q <= result_next | (trial_bit >> 1);
               state <= WAIT;
             end else if (result_next == 6'd0) begin
@@ -339,8 +368,8 @@ module cal_ctrl #(
     end
 
   // Watchdog clear, one reference cycle at each start
-  always_ff @(posedge clk_gated or negedge rst_n)
-    if (!rst_n) watch_clear <= 1'b1;
+  always_ff @(posedge clk_gated or negedge ref_rst_n)
+    if (!ref_rst_n) watch_clear <= 1'b1;
     else watch_clear <= start_pulse || state == BEGIN;
 
 endmodule
