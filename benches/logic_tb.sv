@@ -22,6 +22,8 @@ module logic_tb;
   bit          ref_running = 1'b1;
   int          target_codes[12] = '{0, 3, 9, 16, 24, 30, 31, 39, 47, 55, 61, 62};
   real         target_shares[3] = '{0.2, 0.5, 0.8};
+  // ns after a rising edge of clk_ref, two of them within 100 ps of an edge
+  real         release_offsets[10] = '{0.0, 0.05, 3.1, 6.25, 9.4, 12.45, 15.6, 18.75, 21.9, 24.95};
   int          checks = 0;
   int          failures = 0;
 
@@ -170,6 +172,17 @@ module logic_tb;
     win_long = long_window;
     rst_n = 1'b0;
     repeat (3) @(negedge clk_ref);
+    rst_n = 1'b1;
+  endtask
+
+  // Reset released at a given phase of clk_ref
+  task automatic release_at(input real offset, input int target_count);
+    ref_running = 1'b1;
+    target = 12'(target_count);
+    win_long = 1'b0;
+    rst_n = 1'b0;
+    repeat (3) @(posedge clk_ref);
+    #(offset);
     rst_n = 1'b1;
   endtask
 
@@ -389,6 +402,43 @@ module logic_tb;
           $sformatf("search after the reset, target %0d: %s, nearest %0d, %0d cycles, %0d clean",
                     count_target, outputs(), nearest_code(count_target, 1'b1), cycles,
                     clean_cycles));
+
+    // Reset released at every phase of clk_ref
+    // Without the synchroniser a release near an edge could upset the sequencer; with it, every
+    // phase gives the same search, give or take the cycle that the release waits for.
+    count_target = target_between(39, 0.5, 1'b0);
+    for (int i = 0; i < $size(release_offsets); i++) begin
+      release_at(release_offsets[i], count_target);
+      wait_end(cycles);
+      if (i == 0) clean_cycles = cycles;
+      check(ended_near(count_target, 1'b0) && cycles >= clean_cycles - 1 &&
+                cycles <= clean_cycles + 1,
+            $sformatf("reset released %.2f ns after a clk_ref edge, target %0d: %s, %0d cycles",
+                      release_offsets[i], count_target, outputs(), cycles));
+    end
+
+    // Upset sequencer
+    // The flops are written from here, as a particle or a release in a removal window could leave
+    // them. A state outside the enum, and a trial bit lost at the first edge after reset, must
+    // both end in fail within two cycles rather than leave the oscillator running.
+    start_search(count_target, 1'b0);
+    wait_window(2);
+    repeat (10) @(posedge clk_ref);
+    #1;
+    for (int i = 0; i < 3; i++) dut.state[i] = 1'b1;
+    wait_end(cycles);
+    check(ended_in_fail() && cycles <= 2,
+          $sformatf("state 7 written in the second window: %s, after %0d cycles", outputs(),
+                    cycles));
+
+    start_search(count_target, 1'b0);
+    @(posedge dut.neg_en_q);
+    #1;
+    dut.trial_bit = '0;
+    wait_end(cycles);
+    check(ended_in_fail() && cycles <= 2,
+          $sformatf("trial bit cleared at the first edge after reset: %s, after %0d cycles",
+                    outputs(), cycles));
 
     // cal_start again after done, with a new target and window
     count_target = target_between(45, 0.4, 1'b0);
