@@ -11,13 +11,18 @@ set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
 # Ports
-set inputs [delete_from_list [all_inputs] [get_ports {osc_clk clk_ref}]]
+set inputs [delete_from_list [all_inputs] [get_ports {osc_clk clk_ref rst_n}]]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 set_input_delay -clock clk_ref -max [expr 0.2 * $ref_period] $inputs
 set_input_delay -clock clk_ref -min 1.0 $inputs
 set_output_delay -clock clk_ref -max [expr 0.2 * $ref_period] [all_outputs]
 set_output_delay -clock clk_ref -min 0.0 [all_outputs]
+
+# Reset
+# rst_n is asynchronous and reaches the reference flops only through the synchroniser, whose
+# release on clk_ref leaves recovery and removal timed on every flop that it clears.
+set_false_path -from [get_ports rst_n]
 
 # Crossings
 # The two clocks are asynchronous. Every crossing is a two-flop synchroniser, a value held still

@@ -46,7 +46,7 @@ def route_violations(log):
 
 
 def worst_slack(log, kind):
-    """report_worst_slack -max (setup) or -min (hold) from one STA log."""
+    """Worst slack of one kind from one STA log: max (setup), min (hold), recovery or removal."""
     found = re.findall(rf"^worst slack {kind}\s+(\S+)\s*$", log, re.M)
     if len(found) != 1:
         raise FlowError(f"expected one 'worst slack {kind}' line, found {len(found)}")
@@ -103,6 +103,8 @@ def figures(route_log, sta_logs):
     values = {
         "setup_slack_ns": min(worst_slack(log, "max") for log in sta_logs.values()),
         "hold_slack_ns": min(worst_slack(log, "min") for log in sta_logs.values()),
+        "recovery_slack_ns": min(worst_slack(log, "recovery") for log in sta_logs.values()),
+        "removal_slack_ns": min(worst_slack(log, "removal") for log in sta_logs.values()),
         "route_violations": route_violations(route_log),
     }
 

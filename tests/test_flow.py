@@ -32,30 +32,47 @@ class RouteTest(unittest.TestCase):
 
 class TimingTest(unittest.TestCase):
     def test_known_corners(self):
-        self.assertEqual(flow.worst_slack(SLOW, "max"), 0.5453)
-        self.assertEqual(flow.worst_slack(SLOW, "min"), 0.1060)
-        self.assertEqual(flow.worst_slack(FAST, "max"), 1.6461)
-        self.assertEqual(flow.worst_slack(FAST, "min"), 0.0669)
+        self.assertEqual(flow.worst_slack(SLOW, "max"), 0.6101)
+        self.assertEqual(flow.worst_slack(SLOW, "min"), 0.2171)
+        self.assertEqual(flow.worst_slack(SLOW, "recovery"), 22.7027)
+        self.assertEqual(flow.worst_slack(SLOW, "removal"), 0.4508)
+        self.assertEqual(flow.worst_slack(FAST, "max"), 1.6621)
+        self.assertEqual(flow.worst_slack(FAST, "min"), 0.0729)
+        self.assertEqual(flow.worst_slack(FAST, "recovery"), 23.9793)
+        self.assertEqual(flow.worst_slack(FAST, "removal"), 0.1446)
 
     def test_worst_of_both_orders(self):
-        # setup is worst at slow and hold at fast, so each pick comes from a different log
+        # setup and recovery are worst at slow, hold and removal at fast
         for logs in ({"slow": SLOW, "fast": FAST}, {"fast": FAST, "slow": SLOW}):
             values = flow.figures(case("flow_route_cut.log"), logs)
-            self.assertEqual(values["setup_slack_ns"], 0.5453)
-            self.assertEqual(values["hold_slack_ns"], 0.0669)
+            self.assertEqual(values["setup_slack_ns"], 0.6101)
+            self.assertEqual(values["hold_slack_ns"], 0.0729)
+            self.assertEqual(values["recovery_slack_ns"], 22.7027)
+            self.assertEqual(values["removal_slack_ns"], 0.1446)
 
     def test_negative_slack(self):
-        log = SLOW.replace("worst slack max 0.5453", "worst slack max -0.0125")
+        log = SLOW.replace("worst slack max 0.6101", "worst slack max -0.0125")
         self.assertEqual(flow.worst_slack(log, "max"), -0.0125)
+        log = FAST.replace("worst slack removal 0.1446", "worst slack removal -0.0310")
+        self.assertEqual(flow.figures(case("flow_route_cut.log"),
+                                      {"slow": SLOW, "fast": log})["removal_slack_ns"], -0.031)
 
     def test_unreadable_slack(self):
         for text in ("worst slack max INF", "worst slack max", "worst slack max 0.1 ns"):
             with self.subTest(text=text), self.assertRaises(flow.FlowError):
-                flow.worst_slack(SLOW.replace("worst slack max 0.5453", text), "max")
+                flow.worst_slack(SLOW.replace("worst slack max 0.6101", text), "max")
 
     def test_repeated_slack(self):
         with self.assertRaises(flow.FlowError):
             flow.worst_slack(SLOW + "worst slack max 0.2000\n", "max")
+
+    def test_missing_reset_check(self):
+        # a timing log without the synchronised reset's checks, as before the synchroniser
+        log = SLOW.replace("worst slack removal 0.4508\n", "")
+        with self.assertRaises(flow.FlowError):
+            flow.worst_slack(log, "removal")
+        with self.assertRaises(flow.FlowError):
+            flow.figures(case("flow_route_cut.log"), {"slow": log, "fast": FAST})
 
     def test_cut_log(self):
         log = case("flow_sta_cut.log")
@@ -106,12 +123,12 @@ class ClockTest(unittest.TestCase):
 class CellTest(unittest.TestCase):
     def test_fill_left_out(self):
         count, area = flow.cell_usage(SLOW)
-        self.assertEqual(count, 9486 - 7976)
-        self.assertAlmostEqual(area, 45722.88 - 28101.43, places=6)
+        self.assertEqual(count, 9363 - 7873)
+        self.assertAlmostEqual(area, 45316.45 - 27778.46, places=6)
 
     def test_garbled_row(self):
-        text = SLOW.replace("  Inverter                                224    1239.24",
-                            "  Inverter                                224")
+        text = SLOW.replace("  Inverter                                204    1126.74",
+                            "  Inverter                                204")
         with self.assertRaises(flow.FlowError):
             flow.cell_usage(text)
 
