@@ -159,9 +159,12 @@ CI (`.ci/run`) installs the Debian packages it uses and runs `make test`.
 
 Everything below stands in `signoff/pending` with its reason.
 
-- The project's own script for the two kit rules (LU.b and the wide-metal spacing) is not written:
-  sign-off's DRC runs the kit's deck, which holds both rules, and the project writes no copy of a
-  sign-off check. It is listed as not done.
+- The project's own script for the two kit rules is written for LU.b only
+  (`tools/tie_distance.py`, row latchup_tie of `signoff/core.toml`). The kit's deck passes an N+
+  shape when any part of it lies within 20 um of a substrate tie, where the specification asks it
+  of every part, so the script measures the largest distance from any part of N+ outside an N-well.
+  The wide-metal spacing half is not written: the kit's deck, which sign-off's DRC runs, checks
+  those rules with the specification's numbers, and the project writes no copy of a sign-off check.
 
 Goals of the plan that are not met yet, also in `signoff/pending` (no row of the specification
 judges them):
