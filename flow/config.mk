@@ -31,6 +31,10 @@ export FASTROUTE_TCL = $(CAL_FLOW_DIR)/fastroute.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
 
+# Small clock buffers, because the reference's tree keeps switching at 40 MHz in filter mode
+# (doc/failures/cal_ctrl_idle_clock_power.rst)
+export CTS_BUF_LIST = sg13g2_buf_1 sg13g2_buf_2
+
 # Timing repair margins
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.05
