@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl layout check test demo crossings settle spread receiver mismatch-split clean
+.PHONY: all netlist rtl layout check test demo crossings settle spread receiver mismatch-split core-bias clean
 
 all: netlist rtl layout
 
@@ -81,6 +81,10 @@ receiver: all
 SEED ?= 7
 mismatch-split: all
 	SPLIT_SEED=$(SEED) signoff sim benches/crossings.toml mismatch_split --corner tt --out build/mismatch_split
+
+# core_margin's bias lines in signoff/core.toml, from the whole bandpass at each corner
+core-bias: all
+	$(PYTHON) tools/core_bias.py
 
 demo: all
 	signoff sim signoff/gyrator_bpf.toml calib --corner tt
