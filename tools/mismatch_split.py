@@ -22,6 +22,8 @@ import model_curves  # noqa: E402
 import measure  # noqa: E402
 
 CODES = (0, 32, 63)
+WITHIN = os.environ.get("SPLIT_WITHIN", "")
+KEEP = [name for name in os.environ.get("SPLIT_KEEP", "").split(",") if name]
 # the model bench's staircase with code 32 added: a jump of 31 codes lets the oscillation die
 STAIRCASE = tuple(sorted(model.MODEL_CODES + (32,)))
 SEED = int(os.environ.get("SPLIT_SEED", "7"))
@@ -90,6 +92,14 @@ def mos_devices(cells, top):
     return devices
 
 
+def keeps_mismatch(block, kept):
+    """Whether a device of block keeps its drawn mismatch in the run named kept: "all" keeps every
+    device (every device of the split block when splitting one), "none" keeps no device."""
+    if kept == "all":
+        return not WITHIN or block.startswith(WITHIN + ":")
+    return block == kept
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header = folder / "split_header.spice"
@@ -100,16 +110,23 @@ def main():
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     cells = subcircuits(netlist + stdcells.read_text())
     devices = mos_devices(cells, "gyrator_bpf")
-    blocks = sorted({block for _, block in devices})
+    if WITHIN:
+        # one device of the block at a time, the bit inverters together; the other blocks stay nominal
+        devices = [(name, (f"{WITHIN}:bit_inverters" if re.fullmatch(r"xmi\d[pn]", name.split(".")[-2])
+                           else f"{WITHIN}:{name.split('.')[-2]}") if block == WITHIN else block)
+                   for name, block in devices]
+        blocks = sorted({block for _, block in devices if block.startswith(WITHIN + ":")})
+    else:
+        blocks = sorted({block for _, block in devices})
     print(f"mos_devices = {len(devices)}")
 
     filter_deck, oscillation_deck, schedule = model.decks(STAIRCASE, CODES)
 
     results = {}
-    for kept in ["all"] + blocks + ["none"]:
-        nominal = [name for name, block in devices if kept not in ("all", block)]
+    for kept in KEEP or ["all"] + blocks + ["none"]:
+        nominal = [name for name, block in devices if not keeps_mismatch(block, kept)]
         alters = "".join(f"alter @{name}[delvto] = 0\nalter @{name}[factuo] = 1\n" for name in nominal)
-        label = kept.replace("/", "_")
+        label = kept.replace(":", "_")
         model.simulate(f"filter_{label}", filter_deck.replace(".control\n", ".control\n" + alters, 1), folder)
         for code in CODES:
             (folder / f"ac{code:02d}.txt").rename(folder / f"ac{code:02d}_{label}.txt")
@@ -125,8 +142,8 @@ def main():
         print(f"{label}: " + ", ".join(f"ratio_{code} = {ratio:.5f}" for code, ratio in zip(CODES, ratios)),
               flush=True)
 
-    base = results["none"]
-    for kept, ratios in results.items():
+    base = results.get("none")
+    for kept, ratios in results.items() if base else ():
         moves = ", ".join(f"{(ratio / reference - 1) * 100:+.3f} %" for ratio, reference in zip(ratios, base))
         print(f"moves_{kept} = {moves}")
 
