@@ -35,7 +35,6 @@ LOOP_METHOD = "trap"
 # past the run (doc/failures/noise_breakpoints.rst). Counting on the noiseless oscillation leaves out
 # the count's jitter from the noise; startup prints the noise-on envelope variation beside amp_stable.
 NOISE_END = "1.5u"
-TSAMPLE = 497.3e-12  # tsample of osc_env
 
 
 REF_PERIOD = 25e-9
@@ -170,9 +169,9 @@ def decks(folder):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     common, sizing, loop = decks(folder)
-    density = value(simulate("sizing", sizing, folder), "noise_pa") * 1e-12
-    sigma = density / (2 * TSAMPLE) ** 0.5
-    print(f"noise_pa = {density * 1e12:.4g}")
+    log = simulate("sizing", sizing, folder)
+    sigma = value(log, "noise_sigma_na") * 1e-9
+    print(f"noise_pa = {value(log, 'noise_pa'):.4g}")
     log = simulate("loop", loop.replace("SIGMA", f"{sigma:.4e}"), folder)
     code, done, fail = int(value(log, "code")), value(log, "done_level"), value(log, "fail_level")
     print(f"code = {code}")

@@ -2,7 +2,7 @@
 * across the tank
 .include dut_env.inc
 
-.param sigma=0 tsample=497.3p
+.param sigma=0 tsample=997.3p
 
 vsp sp 0 0
 vsn sn 0 0
