@@ -137,55 +137,118 @@ def largest_step(values):
     return float(steps[index]), index
 
 
-def time_to_full_swing(t, v, low, high, t_enable):
-    """Time from t_enable to the start of the first rail-to-rail cycle that the oscillation keeps.
-
-    A cycle is rail-to-rail when v goes below low and then above high. From the cycle returned
-    on, every cycle to the end of the record is rail-to-rail, and no two cycles start further
-    apart than three median periods (nor does the last one end that long before the record).
-    """
+def hysteresis_crossings(t, v, centre, band):
+    """Times and senses (+1 rising, -1 falling) where v passes centre on its way from one side of
+    centre +- band to the other, linearly interpolated at centre. Wiggles inside the band count
+    for nothing."""
     t, v = _waveform(t, v)
-    if not low < high:
-        raise MeasureError(f"low ({low}) must be below high ({high})")
+    if not band > 0:
+        raise MeasureError(f"the band must be positive, not {band}")
+    side = np.where(v > centre + band, 1, np.where(v < centre - band, -1, 0))
+    outside = np.nonzero(side)[0]
+    if len(outside) < 2:
+        return np.array([]), np.array([], dtype=int)
+    changes = np.nonzero(side[outside[1:]] != side[outside[:-1]])[0]
+    times, senses = [], []
+    for change in changes:
+        first, last = outside[change], outside[change + 1]
+        above = v[first:last + 1] > centre
+        # the last pass of centre before the far side is reached
+        passes = np.nonzero(above[1:] != above[:-1])[0]
+        k = first + passes[-1]
+        share = (centre - v[k]) / (v[k + 1] - v[k])
+        times.append(t[k] + share * (t[k + 1] - t[k]))
+        senses.append(int(side[last]))
+    return np.array(times), np.array(senses, dtype=int)
+
+
+def lobe_envelope(t, v, times, senses):
+    """Amplitude of v at each pair of neighbouring half cycles between zero crossings (times, with
+    senses as hysteresis_crossings gives them): half the difference of the two lobes' peaks, each
+    refined by a parabola, at the mean of their times. The pair cancels an offset of v."""
+    peaks, when = [], []
+    for start, stop, sense in zip(times[:-1], times[1:], senses[:-1]):
+        inside = np.nonzero((t >= start) & (t <= stop))[0]
+        if len(inside) == 0:
+            raise MeasureError(f"no sample between the crossings at {start} and {stop}")
+        index = inside[np.argmax(v[inside] * sense)]
+        peaks.append(_refined_peak(t, v, index, sense > 0))
+        when.append(t[index])
+    peaks, when = np.array(peaks), np.array(when)
+    return np.abs(peaks[1:] - peaks[:-1]) / 2, (when[1:] + when[:-1]) / 2
+
+
+def _edge_windows(rising, edges, tail):
+    """Whether each tank cycle holds exactly one of the clock edges, in a window of one period
+    centred on where the last `tail` cycles put them. Returns (matched per cycle, spread), where
+    spread is the circular spread of the tail's phases (0 for edges locked to the tank)."""
+    periods = np.diff(rising)
+    cycle = np.searchsorted(rising, edges, side="right") - 1
+    inside = (cycle >= 0) & (cycle < len(periods))
+    phase = (edges[inside] - rising[cycle[inside]]) / periods[cycle[inside]]
+    late = cycle[inside] >= len(periods) - tail
+    if not late.any():
+        raise MeasureError("no clock edge in the last cycles of the record")
+    pointer = np.mean(np.exp(2j * np.pi * phase[late]))
+    centre = (np.angle(pointer) / (2 * np.pi)) % 1.0
+
+    # window of cycle k: from half a period before its expected edge to half a period after
+    expected = rising[:-1] + centre * periods
+    bounds = np.concatenate(([expected[0] - periods[0] / 2], (expected[1:] + expected[:-1]) / 2,
+                             [expected[-1] + periods[-1] / 2]))
+    counts = np.diff(np.searchsorted(edges, bounds))
+    return counts == 1, 1 - abs(pointer)
+
+
+def start_time(t, tank, clock, t_enable, settled, supply, share=0.9, band=0.1, tail=16):
+    """Time from t_enable to the first time the envelope of tank reaches share of settled, counted
+    only after the last cycle where clock's edges fail to match the tank's zero crossings one for one.
+
+    settled is the tank's settled amplitude (half its peak-to-peak). The tank's zero crossings pass
+    a band of band * settled either side of zero, clock's edges pass 10 % and 90 % of supply. Each
+    tank cycle must hold exactly one rising and one falling clock edge, in windows centred on the
+    phases that the last `tail` cycles show; the oscillation must run to the end of the record.
+    """
+    t, tank = _waveform(t, tank)
+    _, clock = _waveform(t, clock)
+    if not settled > 0:
+        raise MeasureError(f"the settled amplitude must be positive, not {settled}")
     if not t[0] <= t_enable < t[-1]:
         raise MeasureError(f"enable time {t_enable} lies outside the record {t[0]} to {t[-1]}")
     after = t >= t_enable
-    t, v = t[after], v[after]
+    t, tank, clock = t[after], tank[after], clock[after]
 
-    # Rail events in time order: L when v goes below low, H when it goes above high
-    lows = crossings(t, v, low, "fall")
-    if v[0] < low:
-        lows = np.concatenate(([t[0]], lows))
-    highs = crossings(t, v, high, "rise")
-    times = np.concatenate((lows, highs))
-    kinds = np.array(["L"] * len(lows) + ["H"] * len(highs))
-    order = np.argsort(times, kind="stable")
-    times, kinds = times[order], kinds[order]
+    crossings_at, senses = hysteresis_crossings(t, tank, 0.0, band * settled)
+    rising = crossings_at[senses > 0]
+    if len(rising) < tail + 2:
+        raise MeasureError(f"{len(rising)} tank cycles after the enable, at least {tail + 2} needed")
+    period = np.median(np.diff(rising[-tail:]))
+    if t[-1] - crossings_at[-1] > period:
+        raise MeasureError("the tank stops oscillating before the end of the record")
+    edges_at, edge_senses = hysteresis_crossings(t, clock, supply / 2, 0.4 * supply)
 
-    # Longest tail that alternates L, H, L, H ... from an L. A last L whose rise the record
-    # cut off ends the tail without starting a cycle.
-    if len(kinds) < 2:
-        raise MeasureError("the record holds no rail-to-rail cycle")
-    last = len(kinds) - 1 if kinds[-1] == "H" else len(kinds) - 2
-    if kinds[last] != "H":
-        raise MeasureError("the last cycle of the record is not rail-to-rail")
-    first = last
-    while first > 0 and kinds[first - 1] != kinds[first]:
-        first -= 1
-    if kinds[first] != "L":
-        first += 1
-    starts = times[first:last + 1][kinds[first:last + 1] == "L"]
-    if len(starts) < 2:
-        raise MeasureError("fewer than 2 rail-to-rail cycles at the end of the record")
+    matched = np.ones(len(rising) - 1, dtype=bool)
+    for sense in (1, -1):
+        ok, spread = _edge_windows(rising, edges_at[edge_senses == sense], tail)
+        if spread > 0.1:
+            raise MeasureError("the clock's edges hold no fixed phase to the tank at the end of the record")
+        matched &= ok
+    bad = np.nonzero(~matched)[0]
+    if len(bad) and bad[-1] >= len(matched) - tail:
+        raise MeasureError("the clock's edges do not match the tank's cycles at the end of the record")
+    clean_from = rising[bad[-1] + 1] if len(bad) else t[0]
 
-    limit = 3 * np.median(np.diff(starts))
-    if t[-1] - times[-1] > limit:
-        raise MeasureError("the oscillation stops before the end of the record")
-    gaps = np.nonzero(np.diff(starts) > limit)[0]
-    begin = starts[gaps[-1] + 1] if len(gaps) else starts[0]
-    if begin == starts[-1]:
-        raise MeasureError("only the last cycle is rail-to-rail after a gap")
-    return float(begin - t_enable)
+    level = share * settled
+    amplitude, when = lobe_envelope(t, tank, crossings_at, senses)
+    reached = np.nonzero((when >= clean_from) & (amplitude >= level))[0]
+    if len(reached) == 0:
+        raise MeasureError(f"the envelope never reaches {share:.0%} of {settled} once the clock matches the tank")
+    first = reached[0]
+    found = when[first]
+    if first > 0 and when[first - 1] >= clean_from:
+        fraction = (level - amplitude[first - 1]) / (amplitude[first] - amplitude[first - 1])
+        found = when[first - 1] + fraction * (when[first] - when[first - 1])
+    return float(found - t_enable)
 
 
 def _refined_peak(t, v, index, maximum):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Start-up time, envelope ripple and code-step response from the startup bench's runs."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,18 +10,38 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-# Windows after enable. The noise is cut at 1.14 us (1.12 us after enable): amp_ripple_noise_pct is
-# read on the 300 ns before the cut, past the start-up overshoot, and amp_ripple_pct on the quiet
-# continuation from 380 ns after the cut. The cut leaves the envelope where the noise had moved it. At
-# code 0 at slow_cold (signoff sim of startup, extracted core) the overshoot had settled 0.7 us after enable,
-# and the loop took about 330 ns after the cut to pull the envelope back within 1 %.
-SETTLED = (1.5e-6, 1.8e-6)
-NOISY = (0.8e-6, 1.1e-6)
+ROOT = Path(__file__).resolve().parent.parent
+
+# Windows after enable. The noise is cut 0.8 us after enable: amp_ripple_noise_pct is read on the
+# 200 ns before the cut, and amp_ripple_pct on the last 300 ns of the 1.5 us start, which begins
+# 400 ns after the cut. The cut leaves the envelope where the noise had moved it; at code 0 at
+# slow_cold (signoff sim of startup, extracted core) the loop took about 330 ns after the cut to
+# pull it back within 1 %.
+SETTLED = (1.2e-6, 1.5e-6)
+NOISY = (0.6e-6, 0.8e-6)
 
 # Code step from 31 to 32 at STEP, noise cut at 0.4 us; the final value is the mean of the last 100 ns.
 STEP = 0.7e-6
 STEP_END = 1.0e-6
 BAND_PCT = 2.0
+
+REF_PERIOD = 25e-9
+
+
+def start_wait(path=ROOT / "rtl" / "cal_ctrl.sv"):
+    """cal_ctrl's wait from the enable to its first count window, in seconds."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    found = re.search(r"parameter\s+int\s+START_CYCLES\s*=\s*(\d+)", path.read_text())
+    if not found:
+        raise measure.MeasureError(f"{path}: no START_CYCLES")
+    return int(found.group(1)) * REF_PERIOD
+
+
+def wait_margin(starts, wait):
+    """How much longer the start wait is than the slower of the runs' start-up times."""
+    return wait - max(starts)
 
 
 def one_code(path):
@@ -35,10 +56,14 @@ def figures(data):
     enable = measure.crossings(t, data["v(negen)"], supply / 2, "rise")
     if len(enable) != 1:
         raise measure.MeasureError(f"{len(enable)} enable edges, one expected")
-    start = measure.time_to_full_swing(t, data["v(oscclk)"], 0.1 * supply, 0.9 * supply, enable[0])
     tank = data["v(xdut.tp)"] - data["v(xdut.tn)"]
     amplitudes, ripple = measure.envelope_ripple(t, tank, enable[0] + SETTLED[0], enable[0] + SETTLED[1])
     _, noisy = measure.envelope_ripple(t, tank, enable[0] + NOISY[0], enable[0] + NOISY[1])
+
+    # The settled amplitude is half the mean peak-to-peak of the noiseless cycles that amp_stable
+    # reads, so the noise's own wander of the envelope does not move the 90 % level.
+    settled = amplitudes.mean() / 2
+    start = measure.start_time(t, tank, data["v(oscclk)"], enable[0], settled, supply)
     return start, ripple, noisy, amplitudes.mean() / 4
 
 
@@ -65,6 +90,7 @@ def main():
     overshoot, settle, final = step_response(data["time"], data["v(xdut.tp)"] - data["v(xdut.tn)"])
     print(f"t_code0_ns = {low[0] * 1e9:.4g}")
     print(f"t_code63_ns = {high[0] * 1e9:.4g}")
+    print(f"start_wait_margin_ns = {wait_margin((low[0], high[0]), start_wait()) * 1e9:.4g}")
     print(f"amp_ripple_pct = {max(low[1], high[1]):.4g}")
     print(f"amp_ripple_noise_pct = {max(low[2], high[2]):.4g}")
     print(f"amp_code0_mv = {low[3] * 1e3:.4g}")

@@ -153,67 +153,116 @@ class HeldIntervalsTest(unittest.TestCase):
                 measure.held_intervals(t, word)
 
 
-class TimeToFullSwingTest(unittest.TestCase):
-    period = 4e-9
-    enable = 100e-9
+class HysteresisCrossingsTest(unittest.TestCase):
+    def test_noise_inside_the_band_is_ignored(self):
+        f = 200e6
+        t = uneven_time(20e-9, 0.01e-9, seed=6)
+        wiggle = 0.02 * np.sin(2 * np.pi * 3.1e9 * t)
+        times, senses = measure.hysteresis_crossings(t, np.sin(2 * np.pi * f * t) + wiggle, 0.0, 0.1)
+        self.assertEqual(len(times), 7)
+        np.testing.assert_array_equal(senses, [-1, 1] * 3 + [-1])
+        np.testing.assert_allclose(times, np.arange(1, 8) / (2 * f), atol=30e-12)
 
-    def record(self, shapes, idle):
-        t = uneven_time(self.enable + (len(shapes) - 0.01) * self.period, 0.02e-9, seed=3)
-        starts = self.enable + np.arange(len(shapes) + 1) * self.period
-        return t, cycles(t, starts, shapes, idle)
-
-    def full(self, phase):
-        return np.clip(0.6 + 0.7 * np.sin(2 * np.pi * phase), 0, 1.2)
-
-    def small(self, phase):
-        return 0.6 + 0.2 * np.sin(2 * np.pi * phase)
-
-    def pulse(self, phase):
-        return 0.3 - 0.3 * np.cos(2 * np.pi * phase)
-
-    def measure(self, t, v):
-        return measure.time_to_full_swing(t, v, 0.12, 1.08, self.enable)
-
-    def test_growing_from_mid(self):
-        t, v = self.record([self.small] * 8 + [self.full] * 30, 0.6)
-        # The first cycle at full swing goes below 0.12 where sin = -0.48/0.7
-        below = (np.pi + np.arcsin(0.48 / 0.7)) / (2 * np.pi)
-        self.assertAlmostEqual(self.measure(t, v) / self.period, 8 + below, delta=0.01)
-
-    def test_growing_from_low(self):
-        # A limiter output resting low gives pulses that never reach the top rail first
-        t, v = self.record([self.pulse] * 5 + [self.full] * 30, 0.0)
-        below = 1 - np.arccos(0.6) / (2 * np.pi)
-        self.assertAlmostEqual(self.measure(t, v) / self.period, 4 + below, delta=0.01)
-
-    def test_gap_restarts_the_count(self):
-        idle = lambda phase: np.full_like(phase, 0.6)
-        t, v = self.record([self.full] * 10 + [idle] * 5 + [self.full] * 25, 0.6)
-        below = (np.pi + np.arcsin(0.48 / 0.7)) / (2 * np.pi)
-        self.assertAlmostEqual(self.measure(t, v) / self.period, 15 + below, delta=0.01)
-
-    def test_short_cycle_restarts_the_count(self):
-        low_only = lambda phase: 0.3 + 0.3 * np.sin(2 * np.pi * phase)
-        t, v = self.record([self.full] * 12 + [low_only] + [self.full] * 20, 0.6)
-        below = (np.pi + np.arcsin(0.6)) / (2 * np.pi)
-        self.assertAlmostEqual(self.measure(t, v) / self.period, 12 + below, delta=0.01)
-
-    def test_short_last_cycle(self):
-        low_only = lambda phase: 0.3 + 0.3 * np.sin(2 * np.pi * phase)
-        t, v = self.record([self.full] * 20 + [low_only] * 2, 0.6)
+    def test_centre_and_sense(self):
+        t = np.linspace(0, 10e-9, 1001)
+        times, senses = measure.hysteresis_crossings(t, np.where(t > 4e-9, 1.2, 0.0) + 0 * t, 0.6, 0.48)
+        np.testing.assert_allclose(times, [4.005e-9], atol=1e-14)
+        np.testing.assert_array_equal(senses, [1])
         with self.assertRaises(MeasureError):
-            self.measure(t, v)
+            measure.hysteresis_crossings(t, t, 0.6, 0.0)
 
-    def test_no_full_swing(self):
-        t, v = self.record([self.small] * 30, 0.6)
-        with self.assertRaises(MeasureError):
-            self.measure(t, v)
 
-    def test_oscillation_dies(self):
-        idle = lambda phase: np.full_like(phase, 0.6)
-        t, v = self.record([self.full] * 20 + [idle] * 10, 0.6)
+class StartTimeTest(unittest.TestCase):
+    """A tank that grows as a logistic envelope and a clock that follows it a fixed phase late."""
+
+    period = 5e-9
+    enable = 50e-9
+    settled = 0.015
+    supply = 1.2
+
+    def envelope(self, t, middle=250e-9, rate=20e-9):
+        return self.settled / (1 + np.exp(-(t - middle) / rate))
+
+    def record(self, clock_from=150e-9, stop=900e-9, lead=None, burst=None):
+        t = uneven_time(stop, 0.05e-9, seed=7)
+        phase = (t - self.enable) / self.period
+        tank = np.where(t > self.enable, self.envelope(t) * np.sin(2 * np.pi * phase), 0.0)
+
+        # the limiter's output: high over the first 40 % of each cycle after 0.7 of a cycle's lag
+        locked = np.mod(phase - 0.7, 1.0) < 0.4
+        clock = np.where(t > clock_from, locked, False)
+        if lead is not None:
+            clock = np.where((t > self.enable) & (t <= clock_from), lead(t), clock)
+        if burst is not None:
+            inside = (t > burst[0]) & (t < burst[1])
+            clock = np.where(inside, np.mod(phase * 2.6, 1.0) < 0.5, clock)
+        return t, tank, self.supply * clock.astype(float)
+
+    def measure(self, t, tank, clock, settled=None):
+        return measure.start_time(t, tank, clock, self.enable, settled or self.settled, self.supply)
+
+    def expected(self):
+        # the logistic reaches 90 % at its middle plus rate times ln 9
+        return 250e-9 + 20e-9 * np.log(9) - self.enable
+
+    def test_growth_after_idle_lead_in(self):
+        # the tank's first cycles, from about 206 ns, pass with the clock still low
+        self.assertAlmostEqual(self.measure(*self.record(clock_from=225e-9)), self.expected(), delta=1e-9)
+
+    def test_growth_after_noise_edges(self):
+        # random toggles until 250 ns, into the tank's growing cycles
+        rng = np.random.default_rng(8)
+        toggles = np.sort(rng.uniform(self.enable, 250e-9, 120))
+        lead = lambda t: np.searchsorted(toggles, t) % 2 == 1
+        self.assertAlmostEqual(self.measure(*self.record(clock_from=250e-9, lead=lead)), self.expected(), delta=1e-9)
+
+    def test_noise_edges_past_the_growth(self):
+        # the clock only locks at 400 ns, well after the envelope has reached 90 %
+        rng = np.random.default_rng(9)
+        toggles = np.sort(rng.uniform(self.enable, 400e-9, 150))
+        lead = lambda t: np.searchsorted(toggles, t) % 2 == 1
+        found = self.measure(*self.record(clock_from=400e-9, lead=lead)) + self.enable
+        self.assertGreater(found, 400e-9)
+        self.assertLess(found, 400e-9 + 2 * self.period)
+
+    def test_later_stretch_moves_the_start(self):
+        found = self.measure(*self.record(burst=(500e-9, 540e-9))) + self.enable
+        self.assertGreater(found, 540e-9)
+        self.assertLess(found, 540e-9 + 2 * self.period)
+
+    def test_slower_growth_reads_longer(self):
+        fast = self.measure(*self.record())
+        self.envelope = lambda t: self.settled / (1 + np.exp(-(t - 450e-9) / 40e-9))
+        slow = self.measure(*self.record(clock_from=350e-9))
+        self.assertAlmostEqual(slow - fast, 200e-9 + 20e-9 * np.log(9), delta=2e-9)
+
+    def test_clock_at_another_frequency_fails(self):
+        t, tank, _ = self.record()
+        clock = self.supply * (np.mod((t - self.enable) / (1.3 * self.period), 1.0) < 0.5)
         with self.assertRaises(MeasureError):
-            self.measure(t, v)
+            self.measure(t, tank, clock)
+
+    def test_clock_missing_cycles_at_the_end_fails(self):
+        t, tank, clock = self.record()
+        phase = (t - self.enable) / self.period
+        clock = np.where((t > 850e-9) & (np.mod(phase, 2.0) >= 1.0), 0.0, clock)
+        with self.assertRaises(MeasureError):
+            self.measure(t, tank, clock)
+
+    def test_oscillation_dies_fails(self):
+        t, tank, clock = self.record()
+        tank = np.where(t > 800e-9, 0.0, tank)
+        with self.assertRaises(MeasureError):
+            self.measure(t, tank, clock)
+
+    def test_envelope_short_of_the_level_fails(self):
+        with self.assertRaises(MeasureError):
+            self.measure(*self.record(), settled=2 * self.settled)
+
+    def test_enable_outside_the_record_fails(self):
+        t, tank, clock = self.record()
+        with self.assertRaises(MeasureError):
+            measure.start_time(t, tank, clock, 2e-6, self.settled, self.supply)
 
 
 class EnvelopeRippleTest(unittest.TestCase):

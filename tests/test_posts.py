@@ -60,11 +60,31 @@ def start(enable_at=50e-9, swing_at=300e-9, period=5e-9, stop=1.9e-6, envelope=l
 
 class StartupTest(unittest.TestCase):
     def test_known_start(self):
+        # the clock follows the tank from 300 ns, where the envelope is already full
         delay, ripple, noisy, amplitude = startup_post.figures(start())
         self.assertAlmostEqual(delay, 250e-9, delta=6e-9)
         self.assertLess(ripple, 0.5)
         self.assertLess(noisy, 0.5)
         self.assertAlmostEqual(amplitude, 0.02, delta=2e-4)
+
+    def test_growth_timed_on_the_tank(self):
+        # 90 % of a logistic envelope at 200 ns plus 15 ns times ln 9, with the clock locked from 120 ns
+        growth = start(swing_at=120e-9, envelope=lambda t: 0.04 / (1 + np.exp(-(t - 200e-9) / 15e-9)))
+        delay, _, _, amplitude = startup_post.figures(growth)
+        self.assertAlmostEqual(delay, 150e-9 + 15e-9 * np.log(9), delta=1e-9)
+        self.assertAlmostEqual(amplitude, 0.02, delta=2e-4)
+
+    def test_wait_margin_takes_the_slower_code(self):
+        self.assertAlmostEqual(startup_post.wait_margin((120e-9, 340e-9), 800e-9), 460e-9, delta=1e-15)
+        self.assertAlmostEqual(startup_post.wait_margin((340e-9, 120e-9), 800e-9), 460e-9, delta=1e-15)
+        self.assertLess(startup_post.wait_margin((900e-9, 120e-9), 800e-9), 0)
+
+    def test_start_wait_from_the_logic(self):
+        self.assertAlmostEqual(startup_post.start_wait(), 32 * 25e-9, delta=1e-15)
+        with self.assertRaises(measure.MeasureError):
+            startup_post.start_wait(ROOT / "tests" / "cases" / "rc_sine.txt")
+        with self.assertRaises(measure.MeasureError):
+            startup_post.start_wait(ROOT / "tests" / "cases" / "no_such_file.sv")
 
     def test_ripple_seen(self):
         wobble = start(envelope=lambda t: 0.04 * (1 + 0.05 * np.sin(2 * np.pi * t / 100e-9)))

@@ -198,6 +198,7 @@ Other limits:
   (`doc/failures/calib_sim_time.rst`).
 - The calib loop counts on the noiseless oscillation once the noise is cut at 1.5 us, so the
   count's jitter from the tank noise is not in the bench (`doc/failures/noise_breakpoints.rst`).
-- startup_low reads a few picoseconds: the limiter swings rail to rail on the tank's noise as soon
-  as it is enabled, so the figure says nothing of the oscillation's growth
-  (`doc/failures/limiter_noise_at_fast.rst`). The bench lists it as printed in ns.
+- The limiter swings rail to rail on the tank's noise as soon as it is enabled, so the start-up
+  time is read on the tank's envelope, not on osc_clk alone. Code 63 sets it at every corner: while
+  the start-up overshoot collapses, osc_clk skips cycles for about 15 ns
+  (`doc/failures/limiter_noise_at_fast.rst`).
