@@ -39,9 +39,18 @@ def start_wait(path=ROOT / "rtl" / "cal_ctrl.sv"):
     return int(found.group(1)) * REF_PERIOD
 
 
-def wait_margin(starts, wait):
-    """How much longer the start wait is than the slower of the runs' start-up times."""
-    return wait - max(starts)
+def both_codes(low, high, wait):
+    """Figures of the runs at codes 0 and 63 (each as figures() gives them), the worst of the two
+    where a row judges one."""
+    return {
+        "t_code0_ns": low[0] * 1e9,
+        "t_code63_ns": high[0] * 1e9,
+        "start_wait_margin_ns": (wait - max(low[0], high[0])) * 1e9,
+        "amp_ripple_pct": max(low[1], high[1]),
+        "amp_ripple_noise_pct": max(low[2], high[2]),
+        "amp_code0_mv": low[3] * 1e3,
+        "amp_code63_mv": high[3] * 1e3,
+    }
 
 
 def one_code(path):
@@ -88,13 +97,8 @@ def main():
     data = measure.read_wrdata(folder / "startupstep.txt", columns=("time", "v(xdut.tp)", "v(xdut.tn)"),
                                min_rows=1000)
     overshoot, settle, final = step_response(data["time"], data["v(xdut.tp)"] - data["v(xdut.tn)"])
-    print(f"t_code0_ns = {low[0] * 1e9:.4g}")
-    print(f"t_code63_ns = {high[0] * 1e9:.4g}")
-    print(f"start_wait_margin_ns = {wait_margin((low[0], high[0]), start_wait()) * 1e9:.4g}")
-    print(f"amp_ripple_pct = {max(low[1], high[1]):.4g}")
-    print(f"amp_ripple_noise_pct = {max(low[2], high[2]):.4g}")
-    print(f"amp_code0_mv = {low[3] * 1e3:.4g}")
-    print(f"amp_code63_mv = {high[3] * 1e3:.4g}")
+    for name, value in both_codes(low, high, start_wait()).items():
+        print(f"{name} = {value:.4g}")
     print(f"step_overshoot_pct = {overshoot:.4g}")
     print(f"step_settle_ns = {settle * 1e9:.4g}")
     print(f"amp_code32_mv = {final * 1e3:.4g}")

@@ -74,10 +74,19 @@ class StartupTest(unittest.TestCase):
         self.assertAlmostEqual(delay, 150e-9 + 15e-9 * np.log(9), delta=1e-9)
         self.assertAlmostEqual(amplitude, 0.02, delta=2e-4)
 
-    def test_wait_margin_takes_the_slower_code(self):
-        self.assertAlmostEqual(startup_post.wait_margin((120e-9, 340e-9), 800e-9), 460e-9, delta=1e-15)
-        self.assertAlmostEqual(startup_post.wait_margin((340e-9, 120e-9), 800e-9), 460e-9, delta=1e-15)
-        self.assertLess(startup_post.wait_margin((900e-9, 120e-9), 800e-9), 0)
+    def test_worst_of_both_codes(self):
+        low, high = (120e-9, 0.8, 20.0, 0.007), (340e-9, 0.3, 30.0, 0.0075)
+        found = startup_post.both_codes(low, high, 800e-9)
+        swapped = startup_post.both_codes(high, low, 800e-9)
+        for figures in (found, swapped):
+            self.assertAlmostEqual(figures["start_wait_margin_ns"], 460, delta=1e-9)
+            self.assertAlmostEqual(figures["amp_ripple_pct"], 0.8, delta=1e-12)
+            self.assertAlmostEqual(figures["amp_ripple_noise_pct"], 30.0, delta=1e-12)
+        self.assertAlmostEqual(found["t_code0_ns"], 120, delta=1e-9)
+        self.assertAlmostEqual(swapped["t_code0_ns"], 340, delta=1e-9)
+        self.assertAlmostEqual(found["amp_code63_mv"], 7.5, delta=1e-9)
+        late = startup_post.both_codes((900e-9, 0.1, 1.0, 0.007), high, 800e-9)
+        self.assertAlmostEqual(late["start_wait_margin_ns"], -100, delta=1e-9)
 
     def test_start_wait_from_the_logic(self):
         self.assertAlmostEqual(startup_post.start_wait(), 32 * 25e-9, delta=1e-15)
