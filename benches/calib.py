@@ -28,13 +28,18 @@ LOOP_TIME = "25u"
 LOOP_RELTOL = "1e-3"
 LOOP_METHOD = "trap"
 
-# The tank noise starts the oscillation and runs through the 32-cycle start wait (800 ns after reset
-# release) into the first count window; it is cut at NOISE_END, when the oscillation has grown at every
-# corner (startup_low and startup_high, at most 1000 ns from enable), and the search goes on noiseless.
-# trrandom sets a breakpoint at every sample even at zero gain, so the cut also moves its next sample
-# past the run (doc/failures/noise_breakpoints.rst). Counting on the noiseless oscillation leaves out
-# the count's jitter from the noise; startup prints the noise-on envelope variation beside amp_stable.
-NOISE_END = "1.5u"
+# Any XSPICE instance makes ngspice cut its step at the buffers' edges, which at the default chgtol of
+# 1e-14 C cost the loop deck about 50 % more timepoints than the same deck without the logic.
+# 1e-13 C brings it back to the step ceiling (doc/bench_times.md).
+LOOP_CHGTOL = "1e-13"
+
+# The tank noise starts the oscillation and is cut at NOISE_END, 440 ns after neg_en rises (60 ns),
+# and the search goes on noiseless. The slowest start-up of the startup bench is 360 ns (code 63 at
+# slow_cold, extracted core), and cal_ctrl opens its first window 800 ns after neg_en. trrandom sets a
+# breakpoint at every sample even at zero gain, so the cut also moves its next sample past the run
+# (doc/failures/noise_breakpoints.rst). Counting on the noiseless oscillation leaves out the count's
+# jitter from the noise; startup prints the noise-on envelope variation beside amp_stable.
+NOISE_END = "0.5u"
 
 
 REF_PERIOD = 25e-9
@@ -51,11 +56,9 @@ def oscillation_at(folder, code):
     The window is taken as the 64 reference cycles that end two cycles before the code changed, which
     is where cal_ctrl counts.
     """
-    names = [f"v(c{bit})" for bit in range(6)]
-    data = measure.read_wrdata(folder / "loop.txt", columns=names + ["v(negen)", "v(xdut.tp)", "v(xdut.tn)"])
+    data = measure.read_wrdata(folder / "loop.txt", columns=("code_word", "v(negen)", "tank"))
     t = data["time"]
-    word = sum((data[f"v(c{bit})"] > 0.6).astype(int) << bit for bit in range(6))
-    word = np.where(data["v(negen)"] > 0.6, word, -1)
+    word = np.where(data["v(negen)"] > 0.6, np.rint(data["code_word"]).astype(int), -1)
     held = [(start, end) for start, end, value in measure.held_intervals(t, word) if value == code]
     if not held:
         raise CalibError(f"the search never held code {code} while oscillating")
@@ -63,7 +66,7 @@ def oscillation_at(folder, code):
     window = (end - (WINDOW_CYCLES + 2) * REF_PERIOD, end - 2 * REF_PERIOD)
     if window[0] < start:
         raise CalibError(f"code {code} was held for {(end - start) * 1e9:.0f} ns, shorter than a count window")
-    return measure.frequency(t, data["v(xdut.tp)"] - data["v(xdut.tn)"], 0.0, *window)
+    return measure.frequency(t, data["tank"], 0.0, *window)
 
 
 FAILURE = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|doAnalyses"
@@ -140,7 +143,7 @@ def decks(folder):
     loop = (f"* calibration loop\n{common}"
             f".include {ROOT}/benches/calib_loop.inc\n.include cal_ctrl.inc\n"
             f".param target={TARGET}\n.param sigma=SIGMA\n"
-            f".option reltol={LOOP_RELTOL} method={LOOP_METHOD}\n"
+            f".option reltol={LOOP_RELTOL} method={LOOP_METHOD} chgtol={LOOP_CHGTOL}\n"
             ".control\n"
             "* only what the search and its read-out need: the whole circuit over 25 us fills memory\n"
             "save v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(negen) v(done) v(fail) v(xdut.tp) v(xdut.tn)\n"
@@ -154,11 +157,13 @@ def decks(folder):
             "stop when v(fail) gt 0.6\n"
             "resume\n"
             "set wr_singlescale\nset wr_vecnames\n"
-            "wrdata loop.txt v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(negen) v(done) v(fail) v(xdut.tp) v(xdut.tn)\n"
+            "let code_word = 0 * time\n"
+            + "".join(f"let code_word = code_word + {1 << bit} * (v(c{bit}) gt 0.6)\n" for bit in range(6))
+            + "let tank = v(xdut.tp) - v(xdut.tn)\n"
+            "wrdata loop.txt code_word v(negen) tank\n"
             "let last = length(time) - 1\n"
-            "let code = 0\n"
-            + "".join(f"let code = code + {1 << bit} * (v(c{bit})[$&last] gt 0.6)\n" for bit in range(6))
-            + "let done_level = v(done)[$&last] gt 0.6\n"
+            "let code = code_word[$&last]\n"
+            "let done_level = v(done)[$&last] gt 0.6\n"
             "let fail_level = v(fail)[$&last] gt 0.6\n"
             "let t_done_us = time[$&last] * 1e6\n"
             "print code done_level fail_level t_done_us\n"

@@ -23,7 +23,8 @@ through the start wait with it, and is then cut. ``signoff sim`` of calib at fas
 core, with trap at 100 ps, took 41.4 minutes with the noise on to the end and 35.5 minutes with the
 cut (four or five other runs on the machine). Both kept code 21, with the search done 11.44 us after
 reset. The count windows are then noiseless, so the count's jitter from the tank noise is not in the
-bench.
+bench. The cut later moved to 0.5 us, 440 ns after neg_en, once the startup bench timed the growth
+on the tank (``doc/bench_times.md``).
 
 Step error
 ----------

@@ -196,7 +196,7 @@ Other limits:
   because the whole limiter's chain feeds back to its input at the trip point; with en low they
   agree within 0.01 fF. In the oscillating loop the two loads give frequencies 0.04 % apart
   (`doc/failures/calib_sim_time.rst`).
-- The calib loop counts on the noiseless oscillation once the noise is cut at 1.5 us, so the
+- The calib loop counts on the noiseless oscillation once the noise is cut at 0.5 us, so the
   count's jitter from the tank noise is not in the bench (`doc/failures/noise_breakpoints.rst`).
 - The limiter swings rail to rail on the tank's noise as soon as it is enabled, so the start-up
   time is read on the tank's envelope, not on osc_clk alone. Code 63 sets it at every corner: while
