@@ -103,14 +103,14 @@ minutes and read a ratio of 0.97612. The loop now takes 10,500 timepoints a micr
 noise is off, against 14,700, and every search ended 11.44 us after reset.
 
 startup now runs each start for 1.5 us after the enable in place of 1.82 us, so amp_stable reads the
-last 300 ns of a 1.5 us start as its row says, and cuts the noise 0.8 us after the enable in place of
-1.12 us, still 400 ns before that window. amp_ripple_noise_pct is read on the 200 ns before the cut.
-Run side by side at tt, the bench of 64c1c98 took 63,984 timepoints and 8.5 minutes and the new one
-47,101 timepoints and 6.2 minutes. The new bench takes 47,000 to 47,600 timepoints at every corner (8.4 to 9.4 minutes
-beside a load average near 10),
-which under the load of the CI run of 64c1c98 (11.4 minutes for 64,000 timepoints) comes to about
-8.4 minutes, over the 6 aimed at. The figures of the bench of 64c1c98 and of the new one, in that
-order (the old start-up times are not comparable, `doc/failures/limiter_noise_at_fast.rst`):
+last 300 ns of a 1.5 us start as its row says, and cuts the noise 0.8 us after the enable in place
+of 1.12 us, still 400 ns before that window. amp_ripple_noise_pct is read on the 200 ns before the
+cut. Run side by side at tt, the bench of 64c1c98 took 63,984 timepoints and 8.5 minutes and the new
+one 47,101 timepoints and 6.2 minutes. The new bench takes 47,000 to 47,600 timepoints at every
+corner (8.4 to 9.4 minutes beside a load average near 10), which under the load of the CI run of
+64c1c98 (11.4 minutes for 64,000 timepoints) comes to about 8.4 minutes, over the 6 aimed at. The
+figures of the bench of 64c1c98 and of the new one, in that order (the old start-up times are not
+comparable, `doc/failures/limiter_noise_at_fast.rst`):
 
 | Figure | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
@@ -128,18 +128,18 @@ to 5.29 mV across the window, where it rose from 5.27 to 5.31 mV in the bench of
 amp_ripple_noise_pct follows the noise's draw over a shorter window. At slow_cold the step run's
 swing at code 31 is still 3 % above its final value 50 ns before the step, so step_overshoot_pct and
 step_settle_ns there move with small changes of what comes before the step. The two starts and the
-step run take 40,500 timepoints at the 100 ps step ceiling alone. A 200 ps ceiling (design deck at tt) took 27,700 timepoints but moved
-step_overshoot_pct from 7.13 to 5.14 % and amp_ripple_pct from 0.40 to 0.23 %, so it was not taken.
+step run take 40,500 timepoints at the 100 ps step ceiling alone. A 200 ps ceiling (design deck at
+tt) took 27,700 timepoints but moved step_overshoot_pct from 7.13 to 5.14 % and amp_ripple_pct from
+0.40 to 0.23 %, so it was not taken.
 
 dacsweep is unchanged and took 8.1 to 9.1 minutes and 61,900 to 62,700 timepoints a run at tt,
-slow_cold and fast (8.3 minutes at slow, 8.7 and
-9.0 at mismatch samples 1 and 2 at tt). After a code step the frequency settles for about
-40 ns and then still moves by 0.1 to 0.3 % up to the slot's end, and at the carries into codes 16, 32
-and 48 it first overshoots by 1.5 to 3 %. At slow_cold the swing at code 0 still rises from 5.07 mV
-(0.7 to 0.8 us) to 5.33 mV (0.95 to 1.05 us). Two design decks at slow_cold show what shorter times
-cost. A 70 ns slot read step_max_pct 2.478 and amp_min_mv 5.001 (2.332 and 5.092 with 80 ns), and a
-lead-in of 0.8 us read code 0's swing as 5.17 mV (5.34 mV) and moved step_max_pct to 2.27 at code 3.
-The deck already saves only the two tank nodes, so dacsweep stays over the 6 minutes aimed at. Read
-from 40 ns after each step instead of 24 ns, the same runs give step_max_pct 2.01, 2.12 and 1.97 %
-at tt, slow_cold and fast, so the carry's overshoot sets part of the 2.33 % that dac_step reads at
-slow_cold.
+slow_cold and fast (8.3 minutes at slow, 8.7 and 9.0 at mismatch samples 1 and 2 at tt). After a
+code step the frequency settles for about 40 ns and then still moves by 0.1 to 0.3 % up to the
+slot's end, and at the carries into codes 16, 32 and 48 it first overshoots by 1.5 to 3 %. At
+slow_cold the swing at code 0 still rises from 5.07 mV (0.7 to 0.8 us) to 5.33 mV (0.95 to 1.05 us).
+Two design decks at slow_cold show what shorter times cost. A 70 ns slot read step_max_pct 2.478 and
+amp_min_mv 5.001 (2.332 and 5.092 with 80 ns), and a lead-in of 0.8 us read code 0's swing as 5.17
+mV (5.34 mV) and moved step_max_pct to 2.27 at code 3. The deck already saves only the two tank
+nodes, so dacsweep stays over the 6 minutes aimed at. Read from 40 ns after each step instead of 24
+ns, the same runs give step_max_pct 2.01, 2.12 and 1.97 % at tt, slow_cold and fast, so the carry's
+overshoot sets part of the 2.33 % that dac_step reads at slow_cold.
