@@ -60,11 +60,40 @@ def start(enable_at=50e-9, swing_at=300e-9, period=5e-9, stop=1.9e-6, envelope=l
 
 class StartupTest(unittest.TestCase):
     def test_known_start(self):
+        # the clock follows the tank from 300 ns, where the envelope is already full
         delay, ripple, noisy, amplitude = startup_post.figures(start())
         self.assertAlmostEqual(delay, 250e-9, delta=6e-9)
         self.assertLess(ripple, 0.5)
         self.assertLess(noisy, 0.5)
         self.assertAlmostEqual(amplitude, 0.02, delta=2e-4)
+
+    def test_growth_timed_on_the_tank(self):
+        # 90 % of a logistic envelope at 200 ns plus 15 ns times ln 9, with the clock locked from 120 ns
+        growth = start(swing_at=120e-9, envelope=lambda t: 0.04 / (1 + np.exp(-(t - 200e-9) / 15e-9)))
+        delay, _, _, amplitude = startup_post.figures(growth)
+        self.assertAlmostEqual(delay, 150e-9 + 15e-9 * np.log(9), delta=1e-9)
+        self.assertAlmostEqual(amplitude, 0.02, delta=2e-4)
+
+    def test_worst_of_both_codes(self):
+        low, high = (120e-9, 0.8, 20.0, 0.007), (340e-9, 0.3, 30.0, 0.0075)
+        found = startup_post.both_codes(low, high, 800e-9)
+        swapped = startup_post.both_codes(high, low, 800e-9)
+        for figures in (found, swapped):
+            self.assertAlmostEqual(figures["start_wait_margin_ns"], 460, delta=1e-9)
+            self.assertAlmostEqual(figures["amp_ripple_pct"], 0.8, delta=1e-12)
+            self.assertAlmostEqual(figures["amp_ripple_noise_pct"], 30.0, delta=1e-12)
+        self.assertAlmostEqual(found["t_code0_ns"], 120, delta=1e-9)
+        self.assertAlmostEqual(swapped["t_code0_ns"], 340, delta=1e-9)
+        self.assertAlmostEqual(found["amp_code63_mv"], 7.5, delta=1e-9)
+        late = startup_post.both_codes((900e-9, 0.1, 1.0, 0.007), high, 800e-9)
+        self.assertAlmostEqual(late["start_wait_margin_ns"], -100, delta=1e-9)
+
+    def test_start_wait_from_the_logic(self):
+        self.assertAlmostEqual(startup_post.start_wait(), 32 * 25e-9, delta=1e-15)
+        with self.assertRaises(measure.MeasureError):
+            startup_post.start_wait(ROOT / "tests" / "cases" / "rc_sine.txt")
+        with self.assertRaises(measure.MeasureError):
+            startup_post.start_wait(ROOT / "tests" / "cases" / "no_such_file.sv")
 
     def test_ripple_seen(self):
         wobble = start(envelope=lambda t: 0.04 * (1 + 0.05 * np.sin(2 * np.pi * t / 100e-9)))
