@@ -190,13 +190,17 @@ def main():
 
     # filter mode at the kept code and its neighbour
     centres = {}
+    gain = None
     for trial in (code, code + 1 if code < 63 else code - 1):
         ac = (f"* filter mode at code {trial}\n{common}.include {ROOT}/benches/filter_env.inc\n"
               f".param code={trial}\n.include {ROOT}/benches/centre.inc\n")
         if trial == code:
             ac += f".include {ROOT}/benches/response.inc\n"
         ac += ".end\n"
-        centres[trial] = value(simulate(f"ac{trial}", ac, folder), "fc_mhz")
+        log = simulate(f"ac{trial}", ac, folder)
+        centres[trial] = value(log, "fc_mhz")
+        if trial == code:
+            gain = value(log, "gain_db")
     centre = centres[code]
     oscillation = oscillation_at(folder, code) / 1e6
     neighbour = [frequency for trial, frequency in centres.items() if trial != code][0]
@@ -205,6 +209,8 @@ def main():
     print(f"fosc_mhz = {oscillation:.5g}")
     print(f"ratio = {oscillation / centre:.5g}")
     print(f"centre_err_pct = {abs(centre / 200 - 1) * 100:.4g}")
+    # passband gain from the source EMF to the loaded output, for the datasheet
+    print(f"gain_db = {gain:.4g}")
 
 
 if __name__ == "__main__":
