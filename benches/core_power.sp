@@ -1,6 +1,6 @@
 Resonator core alone in filter mode at code 32, on ideal bias: supply power and DAC current
 * Bias voltages from an operating point of the whole bandpass at tt, code 32, filter mode
-.param vj1=0.349 vj1c=0.491 vj2=0.631 vvbp=0.146 vpu=0.644 vsx=0.033
+.param vj1=0.298 vj1c=0.503 vj2=0.691 vvbp=0.133 vpu=0.656 vsx=0.038
 
 vdda vdda 0 {vdd}
 vss vss 0 0

@@ -40,64 +40,70 @@ rs_pbb xdut.xcore.xneg_pb 0 1e12
 
 * Replicas of the probed core devices, sources and bulks at 0 V. Keep their sizes equal to the
 * schematics' when a core device is resized.
-xr_m1p r_m1p_d r_m1p_g 0 0 sg13_lv_nmos w=20u l=0.5u ng=4 m=1
+xr_m1p r_m1p_d r_m1p_g 0 0 sg13_lv_nmos w=10u l=0.2u ng=4 m=1
 vr_m1p_d r_m1p_d 0 0
 vr_m1p_g r_m1p_g 0 0
-xr_m1n r_m1n_d r_m1n_g 0 0 sg13_lv_nmos w=20u l=0.5u ng=4 m=1
+xr_m1n r_m1n_d r_m1n_g 0 0 sg13_lv_nmos w=10u l=0.2u ng=4 m=1
 vr_m1n_d r_m1n_d 0 0
 vr_m1n_g r_m1n_g 0 0
-xr_m2p r_m2p_d r_m2p_g 0 r_m2p_b sg13_lv_pmos w=20u l=0.3u ng=4 m=1
+xr_m2p r_m2p_d r_m2p_g 0 r_m2p_b sg13_lv_pmos w=32u l=0.5u ng=4 m=1
 vr_m2p_d r_m2p_d 0 0
 vr_m2p_g r_m2p_g 0 0
 vr_m2p_b r_m2p_b 0 0
-xr_m2n r_m2n_d r_m2n_g 0 r_m2n_b sg13_lv_pmos w=20u l=0.3u ng=4 m=1
+xr_m2n r_m2n_d r_m2n_g 0 r_m2n_b sg13_lv_pmos w=32u l=0.5u ng=4 m=1
 vr_m2n_d r_m2n_d 0 0
 vr_m2n_g r_m2n_g 0 0
 vr_m2n_b r_m2n_b 0 0
-xr_j1p r_j1p_d r_j1_g 0 0 sg13_lv_nmos w=9u l=1u ng=3 m=1
+xr_j1p r_j1p_d r_j1_g 0 0 sg13_lv_nmos w=18u l=1u ng=3 m=1
 vr_j1p_d r_j1p_d 0 0
-xr_j1n r_j1n_d r_j1_g 0 0 sg13_lv_nmos w=9u l=1u ng=3 m=1
+xr_j1n r_j1n_d r_j1_g 0 0 sg13_lv_nmos w=18u l=1u ng=3 m=1
 vr_j1n_d r_j1n_d 0 0
 vr_j1_g r_j1_g 0 0
-xr_j1cp r_j1cp_d r_j1cp_g 0 r_j1cp_b sg13_lv_nmos w=9u l=0.5u ng=3 m=1
+xr_j1cp r_j1cp_d r_j1cp_g 0 r_j1cp_b sg13_lv_nmos w=18u l=1u ng=3 m=1
 vr_j1cp_d r_j1cp_d 0 0
 vr_j1cp_g r_j1cp_g 0 0
 vr_j1cp_b r_j1cp_b 0 0
-xr_j1cn r_j1cn_d r_j1cn_g 0 r_j1cn_b sg13_lv_nmos w=9u l=0.5u ng=3 m=1
+xr_j1cn r_j1cn_d r_j1cn_g 0 r_j1cn_b sg13_lv_nmos w=18u l=1u ng=3 m=1
 vr_j1cn_d r_j1cn_d 0 0
 vr_j1cn_g r_j1cn_g 0 0
 vr_j1cn_b r_j1cn_b 0 0
-xr_cc r_cc 0 cap_cmim w=4u l=4u m=1
-vr_cc r_cc 0 0
-xr_j2p r_j2p_d r_j2_g 0 0 sg13_lv_pmos w=30u l=1u ng=5 m=1
+xr_j2p r_j2p_d r_j2_g 0 0 sg13_lv_pmos w=60u l=1u ng=5 m=1
 vr_j2p_d r_j2p_d 0 0
-xr_j2n r_j2n_d r_j2_g 0 0 sg13_lv_pmos w=30u l=1u ng=5 m=1
+xr_j2n r_j2n_d r_j2_g 0 0 sg13_lv_pmos w=60u l=1u ng=5 m=1
 vr_j2n_d r_j2n_d 0 0
 vr_j2_g r_j2_g 0 0
-xr_ta r_ta_d r_j1_g 0 0 sg13_lv_nmos w=18u l=1u ng=6 m=1
+xr_ta r_ta_d r_j1_g 0 0 sg13_lv_nmos w=36u l=1u ng=6 m=1
 vr_ta_d r_ta_d 0 0
-xr_tb r_tb_d r_j1_g 0 0 sg13_lv_nmos w=18u l=1u ng=6 m=1
+xr_tb r_tb_d r_j1_g 0 0 sg13_lv_nmos w=36u l=1u ng=6 m=1
 vr_tb_d r_tb_d 0 0
-xr_pa r_pa_d r_j2_g 0 0 sg13_lv_pmos w=17.55u l=1u ng=3 m=1
+xr_pa r_pa_d r_j2_g 0 0 sg13_lv_pmos w=35.6u l=1u ng=3 m=1
 vr_pa_d r_pa_d 0 0
-xr_pb r_pb_d r_j2_g 0 0 sg13_lv_pmos w=17.55u l=1u ng=3 m=1
+xr_pb r_pb_d r_j2_g 0 0 sg13_lv_pmos w=35.6u l=1u ng=3 m=1
 vr_pb_d r_pb_d 0 0
 
+* C1 probe: a unit AC current into n1 of xlp under either name, and AC holds for the tank node
+* and vbp, all idle until the C1 measurement switches them on
+iy_a 0 xdut.xcore.xlp.n1 dc 0 ac 0
+iy_b 0 xdut.xcore.xlp_n1 dc 0 ac 0
+chold_t xdut.tp 0 1e-18
+chold_v xdut.vbp 0 1e-18
+
 .control
-* Loss at n1 at the trim code. The ratio of the oscillation to the filter centre moves by about
-* 1/(2 Q Qs), so Qs = w C1 / g(n1) is printed. g(n1) is the output conductance of the J1 cascode
-* and M2's drain conductance, read from the replicas of xlp.
-* C1 is taken as the cmim replica, M1's cgg from its replica and the n1 wiring. The wiring is the
-* xlp_n1 total of the extracted core (34.8 fF, from signoff/core.toml at d325881) and is added
-* only when the extracted node xlp_n1 exists, which it shows by holding the n1 voltage.
+* Loss and capacitance at n1 at the trim code. The ratio of the oscillation to the filter centre
+* moves by about 1/(2 Q Qs), so Qs = w C1 / g(n1) is printed. g(n1) is the output conductance of
+* the J1 cascode and M2's drain conductance, read from the replicas of xlp. C1 is measured: a unit
+* AC current goes into n1 of xlp at the centre frequency while the tank node and vbp are held at AC
+* ground, so the wiring and junctions of whichever core is simulated are counted. vbp is held
+* because the differential signal leaves it still, where a current into one side alone would move
+* it through M2's gate.
 op
 let vtp = v(xdut.tp)
 let vnp = v(s_np)
 let vdp = v(s_dp)
 let va = v(vdda)
-set c1_wire = 0
+set n1_extracted = 0
 if v(xdut.xcore.xlp_n1) gt 0.01
-  set c1_wire = 34.8e-15
+  set n1_extracted = 1
 end
 alter @vr_m1p_d[dc] = vtp
 alter @vr_m1p_g[dc] = vnp
@@ -114,11 +120,29 @@ let gds_j1 = @n.xr_j1p.nsg13_lv_nmos[gds]
 let gds_j1c = @n.xr_j1cp.nsg13_lv_nmos[gds]
 let gm_j1c = @n.xr_j1cp.nsg13_lv_nmos[gm]
 let gn1 = gds_j1c * gds_j1 / (gm_j1c + gds_j1c + gds_j1) + @n.xr_m2p.nsg13_lv_pmos[gds]
-let c1 = @c.xr_cc.c1[capacitance] + @n.xr_m1p.nsg13_lv_nmos[cgg] + $c1_wire
-let gn1_us = 1e6 * gn1
-let qs = 2 * pi * $fc_centre * c1 / gn1
+set gn1_value = $&gn1
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter chold_t = 1u
+alter chold_v = 1u
+if $n1_extracted eq 1
+  alter @iy_b[acmag] = 1
+else
+  alter @iy_a[acmag] = 1
+end
+ac lin 1 $fc_centre $fc_centre
+let y = 1 / v(s_np)
+let c1 = imag(y) / (2 * pi * $fc_centre)
+let gn1_us = 1e6 * $gn1_value
+let qs = 2 * pi * $fc_centre * c1 / $gn1_value
 let c1_ff = 1e15 * c1
 print gn1_us c1_ff qs
+alter @vsp[acmag] = 0.5
+alter @vsn[acmag] = -0.5
+alter chold_t = 1e-18
+alter chold_v = 1e-18
+alter @iy_a[acmag] = 0
+alter @iy_b[acmag] = 0
 destroy all
 
 * ring-down after a differential kick, then after a common-mode kick
@@ -150,7 +174,6 @@ alterparam kickcm=0
 
 * M1's current in filter mode and in calibration, the headroom of the inductor stacks, and the current
 * left in the neg_gm tails and PMOS sources in filter mode, at three codes.
-* J1 sits under its cascode at the drain voltage of MD1, so J1C stands for it in the headroom.
 * The neg_gm tails and cascodes are left out of the headroom: they run near the edge of saturation
 * by design, at the drain voltages of their references, so m1_shift_pct is their figure.
 * Each device is read through a replica of its size set to its terminal voltages, because the
@@ -224,6 +247,10 @@ foreach trial 0 32 63
   if margin lt $margin_worst
     set margin_worst = $&margin
   end
+  let margin = @n.xr_j1p.nsg13_lv_nmos[vds] - @n.xr_j1p.nsg13_lv_nmos[vdss]
+  if margin lt $margin_worst
+    set margin_worst = $&margin
+  end
   let margin = @n.xr_j2p.nsg13_lv_pmos[vds] - @n.xr_j2p.nsg13_lv_pmos[vdss]
   if margin lt $margin_worst
     set margin_worst = $&margin
@@ -237,6 +264,10 @@ foreach trial 0 32 63
     set margin_worst = $&margin
   end
   let margin = @n.xr_j1cn.nsg13_lv_nmos[vds] - @n.xr_j1cn.nsg13_lv_nmos[vdss]
+  if margin lt $margin_worst
+    set margin_worst = $&margin
+  end
+  let margin = @n.xr_j1n.nsg13_lv_nmos[vds] - @n.xr_j1n.nsg13_lv_nmos[vdss]
   if margin lt $margin_worst
     set margin_worst = $&margin
   end

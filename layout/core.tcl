@@ -6,28 +6,28 @@
 
 # Device sizes: name type W(um) L(um) fingers, copied from the schematics
 set sizes {
-    lp.M1   nmos 20  0.5  4
-    lp.M2   pmos 20  0.3  4
-    lp.J2   pmos 30  1    5
-    lp.J1   nmos 9   1    3
-    lp.J1C  nmos 9   0.5  3
-    lp.CC   cmim 4   4    1
+    lp.M1   nmos 10  0.2  4
+    lp.M2   pmos 32  0.5  4
+    lp.J2   pmos 60  1    5
+    lp.J1   nmos 18  1    3
+    lp.J1C  nmos 18  1    3
+    lp.CC   cmim 7.2 7.2  1
     neg.MA  nmos 40  0.2  8
     neg.MDEG nmos 32 0.13 8
-    neg.TA  nmos 18  1    6
-    neg.CA  nmos 18  0.5  6
+    neg.TA  nmos 36  1    6
+    neg.CA  nmos 36  1    6
     neg.NG1 nmos 1   0.13 1
     neg.NG2 pmos 1   0.13 1
     neg.NG3 nmos 1   0.13 1
-    neg.PA  pmos 17.55 1  3
+    neg.PA  pmos 35.6 1    3
     neg.QA  pmos 18  0.13 3
     dac.MU  pmos 1   8    1
-    dac.MS0 pmos 1   0.13 1
-    dac.MS1 pmos 1   0.13 1
-    dac.MS2 pmos 1   0.13 1
-    dac.MS3 pmos 1   0.13 1
-    dac.MS4 pmos 2   0.13 1
-    dac.MS5 pmos 4   0.13 1
+    dac.MS0 pmos 0.7 0.13 1
+    dac.MS1 pmos 0.7 0.13 1
+    dac.MS2 pmos 0.7 0.13 1
+    dac.MS3 pmos 0.7 0.13 1
+    dac.MS4 pmos 0.7 0.13 1
+    dac.MS5 pmos 0.7 0.13 1
 }
 
 # Instances: name size drain gate source body (a cap: name size top bottom)

@@ -21,9 +21,9 @@ xconv b5 b4 b3 b2 b1 b0 pbias j1 j1c j2 j2c vbp b5n b4n b3n b2n b1n b0n pu sx vd
 xcore tp tn b5 b4 b3 b2 b1 b0 b5n b4n b3n b2n b1n b0n pu sx j1 j1c j2 vbp deg en enb vdda vss core
 xreg tp tn en enb deg nbias vdda vss amp_reg
 
-* tank capacitors: 24.3u x 24.3u cmim, 0.89 pF a side, with the core's 61 fF of extracted wiring
-xctp tp vss cap_cmim w=24.3u l=24.3u m=1
-xctn tn vss cap_cmim w=24.3u l=24.3u m=1
+* tank capacitors: 22.2u x 22.2u cmim, 0.75 pF a side, beside M2's gate and the core's extracted wiring
+xctp tp vss cap_cmim w=22.2u l=22.2u m=1
+xctn tn vss cap_cmim w=22.2u l=22.2u m=1
 
 * input network: 2 pF coupling, 12 kOhm damping, transmission gate open in calibration
 xcinp inp ip1 cap_cmim w=36.5u l=36.5u m=1

@@ -11,8 +11,10 @@ GENERATOR = "tools/draw_dac_array.py"
 # Unit source 1u/8u, long for matching. A bit is one instance of 2^k fingers: the bits mismatch
 # independently, and the units of one bit are merged in parallel by extraction anyway.
 UNIT_W, UNIT_L = 1, "8u"
-# Steering switch width per bit
-SWITCH_W = {0: "1u", 1: "1u", 2: "1u", 3: "1u", 4: "2u", 5: "4u"}
+# Steering switch width per bit. Narrow, because each switch's gate edge kicks charge into sx; at
+# 1u to 4u the kicks made the carries read 0.2 to 0.3 % larger in dacsweep. 0.7u is the narrowest
+# that the core's wiring scheme draws clean.
+SWITCH_W = {bit: "0.7u" for bit in range(6)}
 
 
 def dac_array(path):
@@ -34,7 +36,7 @@ def dac_array(path):
                           "steers the bit into sx"))
         switches.append(P(f"MS{bit}B", "vss", f"b{bit}", f"u{bit}", "vdda", width, "0.13u", 1,
                           "dumps the bit into vss"))
-    place(s, 3000, -400, "steering switches, sized to the bit's current", switches, per_row=2)
+    place(s, 3000, -400, "steering switches", switches, per_row=2)
     s.write(path, GENERATOR)
 
 

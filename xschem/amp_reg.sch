@@ -231,7 +231,7 @@ C {lab_pin.sym} 1380 520 0 1 {name=l52 sig_type=std_logic lab=vdda}
 T {8u/2u: PMOS unit, Iu through RR} 1300 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1700 520 0 0 {name=RR
 w=0.5u
-l=2u
+l=6.5u
 model=rppd
 body=vss
 spiceprefix=X
@@ -240,7 +240,7 @@ m=1
 }
 C {lab_pin.sym} 1700 490 0 1 {name=l53 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1700 550 0 1 {name=l54 sig_type=std_logic lab=vb}
-T {about 1.3 kOhm: vr - vb = 6.5 mV at tt, a small trim on the replica's own offset} 1640 565 0 0 0.18 0.18 {}
+T {about 3.6 kOhm: vr - vb about 19 mV at tt, on top of the replica's own offset, sets the swing} 1640 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MBD1
 l=2u
 w=4u
@@ -472,7 +472,7 @@ C {lab_pin.sym} 1720 1300 0 1 {name=l122 sig_type=std_logic lab=vss}
 T {1u/0.13u: turns the small tails off} 1640 1345 0 0 0.18 0.18 {}
 T {error integrator} -20 1500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MOA
-l=2u
+l=6u
 w=2u
 ng=1
 m=1
@@ -483,9 +483,9 @@ C {lab_pin.sym} 20 1530 0 1 {name=l123 sig_type=std_logic lab=om}
 C {lab_pin.sym} -20 1560 0 0 {name=l124 sig_type=std_logic lab=envr}
 C {lab_pin.sym} 20 1590 0 1 {name=l125 sig_type=std_logic lab=sao}
 C {lab_pin.sym} 20 1560 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {2u/2u: OTA input, long for low offset} -60 1605 0 0 0.18 0.18 {}
+T {2u/6u: OTA input, long for low offset and against the drain voltages of om and oi} -60 1605 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 1560 0 0 {name=MOB
-l=2u
+l=6u
 w=2u
 ng=1
 m=1
@@ -498,8 +498,8 @@ C {lab_pin.sym} 360 1590 0 1 {name=l129 sig_type=std_logic lab=sbo}
 C {lab_pin.sym} 360 1560 0 1 {name=l130 sig_type=std_logic lab=vss}
 T {same as MOA} 280 1605 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 1560 0 0 {name=MOM
-l=4u
-w=2u
+l=2u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -509,10 +509,10 @@ C {lab_pin.sym} 700 1530 0 1 {name=l131 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 660 1560 0 0 {name=l132 sig_type=std_logic lab=om}
 C {lab_pin.sym} 700 1590 0 1 {name=l133 sig_type=std_logic lab=om}
 C {lab_pin.sym} 700 1560 0 1 {name=l134 sig_type=std_logic lab=vdda}
-T {2u/4u: mirror load, long for output resistance} 620 1605 0 0 0.18 0.18 {}
+T {6u/2u: mirror load, wide so that om sits near the integrator's working level} 620 1605 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1560 0 0 {name=MOO
-l=4u
-w=2u
+l=2u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos

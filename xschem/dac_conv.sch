@@ -8,6 +8,8 @@ E {}
 T {DAC converter: bit inverters, the unit reference, the exponential converter and the bias lines.
 The unit array (dac_array, inside the drawn core) steers its currents into sx, where they and I0 flow
 through RX and lift the source of MA; MB on MA's gate then carries I0 exp(V(sx)/UT).
+A constant pedestal (MP) in the j2 diode and a small copy of the diode current back into sx (MF)
+keep the frequency step near even over the codes.
 MA, MB, MR2 and MR3 work under cascodes on vc, so that each pair sees one drain voltage at any supply.} -400 -680 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -560 0 0 {name=p1 lab=b5}
 C {ipin.sym} -400 -520 0 0 {name=p2 lab=b4}
@@ -270,8 +272,8 @@ C {lab_pin.sym} 360 1560 0 1 {name=l224 sig_type=std_logic lab=vss}
 T {80u/0.5u: weak inversion up to 25 uA, matched to MB} 280 1605 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1560 0 0 {name=MB
 l=0.5u
-w=80u
-ng=16
+w=160u
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -280,10 +282,10 @@ C {lab_pin.sym} 700 1530 0 1 {name=l225 sig_type=std_logic lab=db}
 C {lab_pin.sym} 660 1560 0 0 {name=l226 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 700 1590 0 1 {name=l227 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 1560 0 1 {name=l228 sig_type=std_logic lab=vss}
-T {same as MA: output Ib} 620 1605 0 0 0.18 0.18 {}
+T {2 x MA: output 2 Ib, so the j2 diode runs at twice the current and settles twice as fast} 620 1605 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1020 1560 0 0 {name=RX
 w=0.5u
-l=6.3u
+l=5.5u
 model=rppd
 body=vss
 spiceprefix=X
@@ -292,12 +294,12 @@ m=1
 }
 C {lab_pin.sym} 1020 1530 0 1 {name=l229 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 1020 1590 0 1 {name=l230 sig_type=std_logic lab=vss}
-T {3.3 kOhm: a unit current drops about 0.85 mV, 1.6 % in the frequency per code} 960 1605 0 0 0.18 0.18 {}
+T {about 2.9 kOhm: a unit current drops about 0.74 mV, with MF's share 1.5 to 1.6 % in the frequency per code} 960 1605 0 0 0.18 0.18 {}
 T {j2 and j1 lines} -20 1760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MD2
 l=1u
-w=6u
-ng=1
+w=24u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -306,11 +308,11 @@ C {lab_pin.sym} 20 1790 0 1 {name=l231 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 1820 0 0 {name=l232 sig_type=std_logic lab=j2}
 C {lab_pin.sym} 20 1850 0 1 {name=l233 sig_type=std_logic lab=rc0}
 C {lab_pin.sym} 20 1820 0 1 {name=l234 sig_type=std_logic lab=vdda}
-T {6u/1u: the j2 unit finger, carries Ib} -60 1865 0 0 0.18 0.18 {}
+T {2 x 12u/1u: the j2 unit finger, each carries Ib and half the pedestal; wide for the headroom of J2 and the neg_gm sources} -60 1865 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 1820 0 0 {name=MD2C
 l=0.5u
-w=6u
-ng=1
+w=24u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -319,7 +321,7 @@ C {lab_pin.sym} 360 1790 0 1 {name=l235 sig_type=std_logic lab=rc0}
 C {lab_pin.sym} 320 1820 0 0 {name=l236 sig_type=std_logic lab=j2c}
 C {lab_pin.sym} 360 1850 0 1 {name=l237 sig_type=std_logic lab=j2}
 C {lab_pin.sym} 360 1820 0 1 {name=l238 sig_type=std_logic lab=vdda}
-T {6u/0.5u: cascode, MD2 sees the drain voltage of the neg_gm sources} 280 1865 0 0 0.18 0.18 {}
+T {2 x 12u/0.5u: cascode, MD2 sees the drain voltage of the neg_gm sources} 280 1865 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 1820 0 0 {name=MQ1
 l=2u
 w=0.5u
@@ -348,7 +350,7 @@ C {lab_pin.sym} 1040 1820 0 1 {name=l246 sig_type=std_logic lab=vss}
 T {20u/0.5u: a quarter of MB, feeds MQ1} 960 1865 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1820 0 0 {name=MC2
 l=1u
-w=6u
+w=12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -358,10 +360,10 @@ C {lab_pin.sym} 1380 1790 0 1 {name=l247 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1340 1820 0 0 {name=l248 sig_type=std_logic lab=j2}
 C {lab_pin.sym} 1380 1850 0 1 {name=l249 sig_type=std_logic lab=rc2}
 C {lab_pin.sym} 1380 1820 0 1 {name=l250 sig_type=std_logic lab=vdda}
-T {6u/1u: copies Ib into the j1 reference} 1300 1865 0 0 0.18 0.18 {}
+T {12u/1u: one j2 finger into the j1 reference} 1300 1865 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1820 0 0 {name=MC2C
 l=0.5u
-w=6u
+w=12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -374,7 +376,7 @@ C {lab_pin.sym} 1720 1820 0 1 {name=l254 sig_type=std_logic lab=vdda}
 T {cascode of MC2} 1640 1865 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=MD1
 l=1u
-w=6u
+w=12u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -384,10 +386,10 @@ C {lab_pin.sym} 20 2050 0 1 {name=l255 sig_type=std_logic lab=rd1}
 C {lab_pin.sym} -20 2080 0 0 {name=l256 sig_type=std_logic lab=j1}
 C {lab_pin.sym} 20 2110 0 1 {name=l257 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2080 0 1 {name=l258 sig_type=std_logic lab=vss}
-T {2 x 3u/1u: the j1 unit finger, each carries Ib/2} -60 2125 0 0 0.18 0.18 {}
+T {2 x 6u/1u: the j1 unit finger, each carries half a j2 finger} -60 2125 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 2080 0 0 {name=MD1C
-l=0.5u
-w=6u
+l=1u
+w=12u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -397,10 +399,10 @@ C {lab_pin.sym} 360 2050 0 1 {name=l259 sig_type=std_logic lab=j1}
 C {lab_pin.sym} 320 2080 0 0 {name=l260 sig_type=std_logic lab=j1c}
 C {lab_pin.sym} 360 2110 0 1 {name=l261 sig_type=std_logic lab=rd1}
 C {lab_pin.sym} 360 2080 0 1 {name=l262 sig_type=std_logic lab=vss}
-T {cascode, MD1 sees the drain voltage of the neg_gm tails} 280 2125 0 0 0.18 0.18 {}
+T {4 x 6u/1u: cascode like J1C, MD1 sees the drain voltage of the neg_gm tails} 280 2125 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 2080 0 0 {name=MC3
 l=1u
-w=6u
+w=12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -410,10 +412,10 @@ C {lab_pin.sym} 700 2050 0 1 {name=l263 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 660 2080 0 0 {name=l264 sig_type=std_logic lab=j2}
 C {lab_pin.sym} 700 2110 0 1 {name=l265 sig_type=std_logic lab=rc3}
 C {lab_pin.sym} 700 2080 0 1 {name=l266 sig_type=std_logic lab=vdda}
-T {6u/1u: Ib for the j1c diode} 620 2125 0 0 0.18 0.18 {}
+T {12u/1u: Ib for the j1c diode} 620 2125 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 2080 0 0 {name=MC3C
 l=0.5u
-w=6u
+w=12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -425,8 +427,8 @@ C {lab_pin.sym} 1040 2110 0 1 {name=l269 sig_type=std_logic lab=j1c}
 C {lab_pin.sym} 1040 2080 0 1 {name=l270 sig_type=std_logic lab=vdda}
 T {cascode of MC3} 960 2125 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2080 0 0 {name=MD3
-l=2u
-w=2u
+l=4u
+w=5.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -436,7 +438,59 @@ C {lab_pin.sym} 1380 2050 0 1 {name=l271 sig_type=std_logic lab=j1c}
 C {lab_pin.sym} 1340 2080 0 0 {name=l272 sig_type=std_logic lab=j1c}
 C {lab_pin.sym} 1380 2110 0 1 {name=l273 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 2080 0 1 {name=l274 sig_type=std_logic lab=vss}
-T {2u/2u: high density diode, holds the tails' drains near 0.15 V} 1300 2125 0 0 0.18 0.18 {}
+T {5.5u/4u: with MC5's constant part, puts J1's drain between the saturation edges of J1 and J1C at every corner and code} 1300 2125 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2080 0 0 {name=MC5
+l=2u
+w=14u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 2050 0 1 {name=l400 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1680 2080 0 0 {name=l401 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1720 2110 0 1 {name=l402 sig_type=std_logic lab=j1c}
+C {lab_pin.sym} 1720 2080 0 1 {name=l403 sig_type=std_logic lab=vdda}
+T {14u/2u: 1.75 units into the j1c diode, so j1c rises less with the code than Ib alone makes it} 1640 2125 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1820 0 0 {name=MP
+l=8u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2060 1790 0 1 {name=lMPd sig_type=std_logic lab=dp}
+C {lab_pin.sym} 2020 1820 0 0 {name=lMPg sig_type=std_logic lab=nr}
+C {lab_pin.sym} 2060 1850 0 1 {name=lMPs sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2060 1820 0 1 {name=lMPb sig_type=std_logic lab=vss}
+T {8u/8u: half an NMOS unit into the j2 diode, a pedestal that lifts code 0 and evens out the low codes' steps} 1980 1865 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1820 0 0 {name=MPC
+l=2u
+w=16u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2400 1790 0 1 {name=lMPCd sig_type=std_logic lab=j2}
+C {lab_pin.sym} 2360 1820 0 0 {name=lMPCg sig_type=std_logic lab=vc}
+C {lab_pin.sym} 2400 1850 0 1 {name=lMPCs sig_type=std_logic lab=dp}
+C {lab_pin.sym} 2400 1820 0 1 {name=lMPCb sig_type=std_logic lab=vss}
+T {cascode of MP, like MR3C} 2320 1865 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 2080 0 0 {name=MF
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2060 2050 0 1 {name=lMFd sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2020 2080 0 0 {name=lMFg sig_type=std_logic lab=j2}
+C {lab_pin.sym} 2060 2110 0 1 {name=lMFs sig_type=std_logic lab=sx}
+C {lab_pin.sym} 2060 2080 0 1 {name=lMFb sig_type=std_logic lab=vdda}
+T {1u/1u: 1/24 of the j2 diode current back into sx, so the exponent grows with the code against the gyrator's compression at high currents} 1980 2125 0 0 0.18 0.18 {}
 T {vbp} -20 2280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=MVB
 l=2u
@@ -453,7 +507,7 @@ C {lab_pin.sym} 20 2340 0 1 {name=l278 sig_type=std_logic lab=vdda}
 T {8u/2u: PMOS unit, Iu into RV} -60 2385 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 340 2340 0 0 {name=RV
 w=0.5u
-l=38u
+l=52u
 model=rppd
 body=vss
 spiceprefix=X
@@ -462,7 +516,7 @@ m=1
 }
 C {lab_pin.sym} 340 2310 0 1 {name=l279 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 340 2370 0 1 {name=l280 sig_type=std_logic lab=vss}
-T {20 kOhm: vbp = 0.1 V keeps t low enough for the PMOS sources of neg_gm at code 63 at 1.08 V} 280 2385 0 0 0.18 0.18 {}
+T {28 kOhm: vbp about 0.13 V holds M2 saturated over n1, which sits on M1's short-channel threshold} 280 2385 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 680 2340 0 0 {name=CVB
 model=cap_cmim
 w=18u
@@ -500,8 +554,8 @@ C {lab_pin.sym} 1380 1560 0 1 {name=lc1d sig_type=std_logic lab=vss}
 T {20u/0.5u: cascode, holds MA's drain near MB's} 1300 1605 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1560 0 0 {name=MBC
 l=0.5u
-w=20u
-ng=4
+w=40u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -510,7 +564,7 @@ C {lab_pin.sym} 1720 1530 0 1 {name=lc2a sig_type=std_logic lab=j2}
 C {lab_pin.sym} 1680 1560 0 0 {name=lc2b sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1720 1590 0 1 {name=lc2c sig_type=std_logic lab=db}
 C {lab_pin.sym} 1720 1560 0 1 {name=lc2d sig_type=std_logic lab=vss}
-T {same as MAC: MB sees about 0.2 V, not j2} 1640 1605 0 0 0.18 0.18 {}
+T {40u/0.5u: MAC doubled for MB's current; MB sees about 0.2 V, not j2} 1640 1605 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 1560 0 0 {name=MVC
 l=2u
 w=3.3u

@@ -59,7 +59,7 @@ C {lab_pin.sym} 700 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {32u/0.13u: low enough between the sources for the start-up margin at code 63 at slow} 620 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 0 0 0 {name=TA
 l=1u
-w=18u
+w=36u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -69,10 +69,10 @@ C {lab_pin.sym} 1040 -30 0 1 {name=l13 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1000 0 0 0 {name=l14 sig_type=std_logic lab=j1}
 C {lab_pin.sym} 1040 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {6 x 3u/1u fingers: 3 j1 units, the finger of the j1 reference; two units left no start-up margin at code 0} 960 45 0 0 0.18 0.18 {}
+T {6 x 6u/1u fingers: 3 j1 units, the finger of the j1 reference; two units left no start-up margin at code 0} 960 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 0 0 0 {name=TB
 l=1u
-w=18u
+w=36u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -84,8 +84,8 @@ C {lab_pin.sym} 1380 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {same as TA} 1300 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=CA
-l=0.5u
-w=18u
+l=1u
+w=36u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -95,10 +95,10 @@ C {lab_pin.sym} 20 230 0 1 {name=l21 sig_type=std_logic lab=sa}
 C {lab_pin.sym} -20 260 0 0 {name=l22 sig_type=std_logic lab=ncg}
 C {lab_pin.sym} 20 290 0 1 {name=l23 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 20 260 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {18u/0.5u: cascode and switch; holds TA's drain at the reference's} -60 305 0 0 0.18 0.18 {}
+T {36u/1u: cascode and switch; same length as MD1C, so TA's drain sits at MD1's} -60 305 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 260 0 0 {name=CB
-l=0.5u
-w=18u
+l=1u
+w=36u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -150,7 +150,7 @@ C {lab_pin.sym} 1380 260 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {1u/0.13u: holds the tail cascodes off in filter mode} 1300 305 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=PA
 l=1u
-w=17.55u
+w=35.6u
 ng=3
 m=1
 model=sg13_lv_pmos
@@ -160,10 +160,10 @@ C {lab_pin.sym} 20 490 0 1 {name=l41 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 520 0 0 {name=l42 sig_type=std_logic lab=j2}
 C {lab_pin.sym} 20 550 0 1 {name=l43 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 20 520 0 1 {name=l44 sig_type=std_logic lab=vdda}
-T {3 x 5.85u/1u: 3 j2 units less the 2.5% its drain at the tank adds} -60 565 0 0 0.18 0.18 {}
+T {3 x 11.87u/1u: 3 j2 units less the 1 % its drain at the tank adds} -60 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 520 0 0 {name=PB
 l=1u
-w=17.55u
+w=35.6u
 ng=3
 m=1
 model=sg13_lv_pmos
