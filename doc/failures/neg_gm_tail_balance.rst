@@ -89,3 +89,35 @@ more than the tails, where TA is in triode (-36 to -55 mV, operating points on t
 and PA is saturated.
 The ratio, which this figure was meant to protect, stays within 0.7 % of tt at codes 0, 32 and 63
 at every corner. m1-shift stays in signoff/pending with these figures.
+
+The headroom change of ``active_inductor_j1_stack_headroom.rst`` doubled the width of both families
+and raised the tank by about 50 mV. With PA at three j2 units and CA at 0.5u, the tails then gave
+0.8 to 1.4 % more than the sources at codes 32 and 42 at slow and the sources 0.4 to 2 % more than
+the tails at the other corners (operating points, design decks with lumped wiring). The
+calibration ran M1 about 2 % lower at slow than at tt, and the model bench read the ratio at the
+kept code at slow 0.75 % under tt's. Two changes moved the corners together: CA now has MD1C's
+length (1u), so TA's drain sits at MD1's, and vbp came down to about 0.14 V. PA was then trimmed to
+35.6u, 1 % under three units. fmode on the extracted core of f0ec020 reads:
+
+.. list-table:: M1's move between the modes, largest of codes 0, 32 and 63 (%)
+   :header-rows: 1
+
+   * - Corner
+     - CI run of 64c1c98
+     - Now
+   * - tt
+     - 2.04
+     - 1.86
+   * - slow
+     - 1.05
+     - 0.95
+   * - slow_cold
+     - 4.09
+     - 2.11
+   * - fast
+     - 2.47
+     - 2.72
+
+The largest moves are still at code 0, where the cascode CA sits just out of saturation in
+calibration (-8 to -12 mV at tt and slow_cold, with TA at +19 to +43 mV; design decks). m1-shift
+stays in signoff/pending.

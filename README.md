@@ -166,17 +166,17 @@ Everything below stands in `signoff/pending` with its reason.
 Goals of the plan that are not met yet, also in `signoff/pending` (no row of the specification
 judges them):
 
-- The oscillation-to-filter ratio is within 0.7 % of tt's at codes 0, 32 and 63 at the four
-  corners, but one of the eight mismatch seeds (seed 7) is 1.1 to 1.6 % under it, against the
-  plan's 1 % at every corner and seed (model bench, CI run). g(n1) stays above the 6 uS aimed at (fmode's
-  qs 13.0 to 16.6 against about 20), though its loss moves the ratio by at most 0.3 % between
-  corners.
-- M1's current moves between the modes by at most 0.48 % at code 63, but by 1.05 to 4.09 % at
-  code 0 and up to 1.25 % at code 32 (fmode's m1_shift_pct 2.04, 1.05, 2.47 and 4.09 % at tt, slow,
-  fast and slow_cold), against 0.5 %, and 0.9 to 4.1 % at the four crossings (`doc/crossings.md`).
-  fmode's smallest headroom, margin_mv, is negative at slow (-35.7 mV) and fast (-7.7 mV): J1C
-  leaves saturation at code 63 there, and J1 under it is short where J1C is not
-  (`doc/failures/active_inductor_j1_stack_headroom.rst`).
+- The oscillation-to-filter ratio is within 0.94 % of tt's at codes 0, 32 and 63 at the four
+  corners and within 0.34 % at the kept codes (model bench, extracted core, signoff sim at each
+  corner on f0ec020), but one of the eight mismatch seeds (seed 7) is 1.0 to 1.5 % under the
+  nominal tt ratio, against the plan's 1 % at every corner and seed; its centre error is 1.34 %.
+- g(n1) at the trim code is 7.9, 10.1, 6.6 and 11.1 uS at tt, slow, fast and slow_cold (fmode, same
+  runs), against the 6 uS aimed at; qs, with C(n1) now measured on the simulated core, reads 19.4 to
+  29.1 (`doc/failures/active_inductor_j1_stack_headroom.rst`).
+- M1's current moves between the modes by 1.86, 0.95, 2.72 and 2.11 % at tt, slow, fast and
+  slow_cold (fmode's m1_shift_pct, the largest of codes 0, 32 and 63), against 0.5 %
+  (`doc/failures/neg_gm_tail_balance.rst`). fmode's smallest headroom, margin_mv, which now covers
+  J1, J1C, M1, M2 and J2, holds 27 mV or more at every corner.
 
 Other limits:
 

@@ -56,3 +56,28 @@ current overshoots by 63 % during the supply ramp at slow_cold_high and by 18 % 
 settles, within the time of bias_start. At every crossing the limiter swings rail to rail on the
 tank noise as soon as it is enabled, so t_code0_ns reads a few picoseconds
 (`doc/failures/limiter_noise_at_fast.rst`).
+
+## fmode after the n1 stack was widened
+
+fmode alone was rerun at the four crossings on the extracted core of f0ec020 (`signoff sim
+benches/crossings.toml fmode --corner ... --samples 0 -j 1`, 5.7 minutes for the four, three at a
+time).
+
+| Figure | Limit | slow_cold_high | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| trim_code | | 40 | 25 | 26 | 37 |
+| fc_mhz | | 200.8 | 199.9 | 199.8 | 199.4 |
+| q | 2 to 4.5 | 3.20 | 2.23 | 2.83 | 3.23 |
+| decay_db | ≥ 40 dB | 102.6 | 104.4 | 104.8 | 102.6 |
+| tail_off_ua | ≤ 1 uA | 0.0015 | 0.919 | 0.087 | 0.031 |
+| m1_shift_pct | | 2.88 | 2.50 | 1.17 | 3.09 |
+| margin_mv | | 28.1 | -99.8 | 21.4 | 35.5 |
+| gn1_us | | 9.2 | 12.8 | 8.2 | 8.1 |
+| qs | | 23.2 | 19.9 | 23.9 | 26.3 |
+
+At fast_hot_low the cascode J1C is the short device: -79, -77 and -100 mV at codes 0, 32 and 63,
+with J1 at +74 to +101 mV (operating points of a design deck, schematic with lumped wiring). The
+constant part that MC5 adds to the j1c diode places J1's drain for the four sign-off corners, and
+fast transistors with a hot, low supply move j1c up against n1. There q keeps 0.23 to its limit and
+the tails and sources leak 0.92 uA in filter mode, against the 1 uA of tails_off; the wider
+tails and sources leak more than the 0.41 uA read before. None of the rows judges a crossing.

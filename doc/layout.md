@@ -114,8 +114,9 @@ schematic, will miss by more there. The other corners were not run on the extrac
 The wiring on n1 and on the tank nodes lowers the frequency at a given code, so the search settles
 nine codes above the schematic's. The extracted run took 4.3 minutes on one core. fmode reads the
 probed devices through replicas of their sizes (doc/failures/fmode_probes_extracted.rst), so a
-resize of M1, M2, J1, J1C, J2, CC or the neg_gm tails and sources must be copied into
-benches/fmode.sp as well, and so must the n1 wiring that the Qs print adds on the extraction.
+resize of M1, M2, J1, J1C, J2 or the neg_gm tails and sources must be copied into
+benches/fmode.sp as well. C(n1) for the Qs print is measured on whichever core is simulated, so
+the n1 wiring needs no copy.
 
 ## Changing a device
 
