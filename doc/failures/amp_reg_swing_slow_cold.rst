@@ -24,3 +24,39 @@ inputs at 0.64 V (the tank's level at code 0) instead of 0.67 V gave 6.5 mV at 1
 about 9 mV, because cs sits near 0.2 V there and the 160 uA tails leave saturation. A wider input
 pair or a tail with less saturation voltage is the next step; neither is run yet. cal_swing_low
 stays in signoff/pending with the figure above.
+
+The missing term is the integrator's offset. In closed loop the integrator settles where its OTA
+gives no current, not where env equals envr, and with the 100 kOhm degeneration its gain is small.
+deg has to sit near 0.75 V at every corner, where the output device of the mirror (2u/4u) has about
+0.3 V and its diode 0.55 to 0.7 V, so env settled 7, 11 and 20 mV under envr at tt, slow_cold and
+slow (closed-loop design decks at code 32, the core with the n1 stack of
+``active_inductor_j1_stack_headroom.rst``). That change also raised the tank, and dacsweep read
+4.84 mV a side at slow_cold and 5.40 mV at slow (extracted core, signoff sim of an intermediate build
+that was not committed).
+
+Fix: the mirror load is 6u/2u, so its diode sits nearer the integrator's working level, and the
+input pair is 2u/6u, long against the two drain voltages. The offset fell to -5, -5 and 0 mV at
+slow_cold, slow and tt in the same decks. The swing follows the reference's temperature law, lower
+when cold, so RR is now 6.5u long (vr - vb about 19 mV at tt), which lifts slow_cold to about 7 mV
+and the other corners to 9 to 10.5 mV, inside the plan's 10 mV.
+
+.. list-table:: dacsweep, extracted core, signoff sim on f0ec020: amp_min_mv / amp_max_mv
+   :header-rows: 1
+
+   * - Corner
+     - CI run of 64c1c98
+     - Now
+   * - tt
+     - 6.89 / 7.08
+     - 8.88 / 9.46
+   * - slow
+     - 6.27 / 7.39
+     - 10.06 / 10.46
+   * - fast
+     - 7.03 / 7.40
+     - 8.71 / 9.65
+   * - slow_cold
+     - 5.09 / 5.34
+     - 6.77 / 7.14
+
+Over the eight mismatch seeds at tt the swing reads 8.36 to 10.52 mV a side (same commit).
