@@ -15,7 +15,7 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 # Target count of a 64-cycle window: 200 MHz times the oscillation-to-filter ratio at tt, without
-# mismatch, over 40 MHz, times 64. The ratio, 0.973, is the model bench's at codes 29 and 30, where tt
+# mismatch, over 40 MHz, times 64. The ratio, 0.9767, is the model bench's at code 32, where tt
 # trims (extracted core). The same constant serves every corner and sample.
 TARGET = 313
 
