@@ -458,6 +458,33 @@ module logic_tb;
           $sformatf("second search, target %0d: %s, nearest %0d", count_target, outputs(),
                     nearest_code(count_target, 1'b1)));
 
+    // cal_start held high past done, then dropped and raised again in IDLE
+    // Both edges come while the reference clock gate is shut, so only the gate's own opening on
+    // a start_sync change lets the second rise through.
+    count_target = target_between(20, 0.5, 1'b0);
+    target = 12'(count_target);
+    win_long = 1'b0;
+    @(negedge clk_ref);
+    cal_start = 1'b1;
+    repeat (4) @(negedge clk_ref);
+    wait_end(cycles);
+    check(ended_near(count_target, 1'b0),
+          $sformatf("search with cal_start held high, target %0d: %s", count_target, outputs()));
+    repeat (20) @(negedge clk_ref);
+    cal_start = 1'b0;
+    repeat (10) @(negedge clk_ref);
+    count_target = target_between(50, 0.5, 1'b0);
+    target = 12'(count_target);
+    cal_start = 1'b1;
+    repeat (4) @(negedge clk_ref);
+    check(done === 1'b0 && fail === 1'b0 && neg_en === 1'b1 && lim_en === 1'b1,
+          $sformatf("cal_start dropped and raised in IDLE restarts: %s", outputs()));
+    wait_end(cycles);
+    check(ended_near(count_target, 1'b0),
+          $sformatf("search after the second rise, target %0d: %s, nearest %0d", count_target,
+                    outputs(), nearest_code(count_target, 1'b0)));
+    cal_start = 1'b0;
+
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

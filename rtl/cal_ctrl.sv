@@ -5,7 +5,8 @@
 // approximation from the MSB that keeps a bit when the count does not exceed the target. The
 // nearer of the result and its upper neighbour is kept, then the oscillator is switched off and
 // done rises, or fail rises with the code back at 32 when the counts make no sense, the reference
-// stops or the sequencer finds itself in a state it cannot reach.
+// stops or the sequencer finds itself in a state it cannot reach. Once it has ended, only the
+// first two stages of the cal_start synchroniser stay on the running reference clock.
 module cal_ctrl #(
     // Waits from the settle bench: the frequency is within 0.01 % of its final value 650 ns after
     // the enable, and within 0.06 % 110 ns after a step of 16 codes, at tt and slow_cold.
@@ -56,12 +57,28 @@ module cal_ctrl #(
   logic                    count_clear;
   logic [11:0]             count_at_result, count_before, count_above;
 
+  // Reference clock gate
+  // Only the first two stages of the cal_start synchroniser run on clk_ref itself. Everything else
+  // is clocked through the gate, which reset and the search hold open, so the reference tree is
+  // quiet once the search has ended. The gate also opens for one edge whenever start_last differs
+  // from start_sync, so that a cal_start that falls and rises again in IDLE still gives a pulse.
+  // rst_n opens it directly, so that the first reference edge in reset reaches the reset
+  // synchroniser even in a simulation that starts with rst_n low.
+  logic clk_gated;
+  logic start_sync, start_last;
+
+  cal_clock_gate gate (
+      .clk   (clk_ref),
+      .enable(state != IDLE || start_sync != start_last || !rst_n),
+      .gclk  (clk_gated)
+  );
+
   // Reset synchroniser
   // rst_n clears the reference domain at once, but its release reaches that domain only on a
-  // clk_ref edge, so the recovery and removal of every reference flop are timed paths.
+  // clk_gated edge, so the recovery and removal of every reference flop are timed paths.
   logic rst_meta, ref_rst_n;
 
-  always_ff @(posedge clk_ref or negedge rst_n)
+  always_ff @(posedge clk_gated or negedge rst_n)
     if (!rst_n) begin
       rst_meta <= 1'b0;
       ref_rst_n <= 1'b0;
@@ -70,38 +87,33 @@ module cal_ctrl #(
       ref_rst_n <= rst_meta;
     end
 
-  // cal_start synchroniser, on the free-running reference
-  logic start_meta, start_sync, start_last;
+  // cal_start synchroniser
+  logic start_meta;
   logic start_pulse;
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
       start_meta <= 1'b0;
       start_sync <= 1'b0;
-      start_last <= 1'b0;
     end else begin
       start_meta <= cal_start;
       start_sync <= start_meta;
-      start_last <= start_sync;
     end
+
+  always_ff @(posedge clk_gated or negedge ref_rst_n)
+    if (!ref_rst_n) start_last <= 1'b0;
+    else start_last <= start_sync;
 
   assign start_pulse = start_sync & ~start_last;
 
   // Reference toggle, watched from the oscillator domain
+  // It stops with the gate. The watchdog acts only while neg_en_q is high, which is never the case
+  // in IDLE, and the next start clears it.
   logic ref_toggle;
 
-  always_ff @(posedge clk_ref or negedge ref_rst_n)
+  always_ff @(posedge clk_gated or negedge ref_rst_n)
     if (!ref_rst_n) ref_toggle <= 1'b0;
     else ref_toggle <= ~ref_toggle;
-
-  // Reference clock gate
-  logic clk_gated;
-
-  cal_clock_gate gate (
-      .clk   (clk_ref),
-      .enable(state != IDLE || start_pulse),
-      .gclk  (clk_gated)
-  );
 
   // Oscillator domain
   // Every flop here is cleared by count_clear between windows, without osc_clk, so that an
