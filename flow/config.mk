@@ -27,13 +27,20 @@ export PLACE_DENSITY = 0.65
 export MAKE_TRACKS = $(CAL_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(CAL_FLOW_DIR)/fastroute.tcl
 
-# Clock tree within the Liberty fanout limit of 8
+# Clock trees
+# The sinks of a cluster stay within the Liberty fanout limit of 8. The reference's free-running
+# branch keeps switching at 40 MHz in filter mode, so it gets the smallest buffers, no dummy loads
+# and no delay buffers to match the gated branch's latency. The hold misses that this leaves
+# between the two branches are mended on data paths, which are quiet at rest
+# (doc/failures/cal_ctrl_idle_clock_power.rst). The ORFS flow builds its own arguments unless
+# CTS_ARGS is given, so they are all written out here.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
-
-# Small clock buffers, because the reference's tree keeps switching at 40 MHz in filter mode
-# (doc/failures/cal_ctrl_idle_clock_power.rst)
 export CTS_BUF_LIST = sg13g2_buf_1 sg13g2_buf_2
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+  -sink_clustering_size $(CTS_CLUSTER_SIZE) -distance_between_buffers $(CTS_BUF_DISTANCE) \
+  -buf_list {$(CTS_BUF_LIST)} -root_buf sg13g2_buf_1 -sink_clustering_buffer sg13g2_buf_1 \
+  -dont_use_dummy_load -no_insertion_delay
 
 # Timing repair margins
 export SETUP_SLACK_MARGIN = 0.05
