@@ -21,7 +21,8 @@ set_output_delay -clock clk_ref -min 0.0 [all_outputs]
 
 # Reset
 # rst_n is asynchronous and reaches the reference flops only through the synchroniser, whose
-# release on clk_ref leaves recovery and removal timed on every flop that it clears.
+# release on clk_gated leaves recovery and removal timed on every flop that it clears. Its path
+# into the clock gate's enable needs no check, because reset holds the gate open anyway.
 set_false_path -from [get_ports rst_n]
 
 # Crossings

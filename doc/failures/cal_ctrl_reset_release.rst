@@ -29,3 +29,6 @@ The synchroniser delays the start of the search by two reference cycles. In a lo
 run with d_cosim and the stimulus of ``benches/calib_loop.inc`` (reset released at 50 ns through
 100 Ohm, clk_ref through a kit buffer, tt models, a free 200 MHz osc_clk; design deck), neg_en rose
 at 110.2 ns against 60.2 ns before, and the first decision moved from 2.535 us to 2.585 us.
+
+Since 32300a9 the synchroniser is clocked through the clock gate, which reset holds open
+(``doc/failures/cal_ctrl_idle_clock_power.rst``).
