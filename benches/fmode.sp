@@ -121,10 +121,12 @@ let c1_ff = 1e15 * c1
 print gn1_us c1_ff qs
 destroy all
 
-* ring-down after a differential kick, then after a common-mode kick
+* Ring-down after a differential kick, then after a common-mode kick. At a 50 ps step ceiling
+* decay_dm and decay_cm read 115.17 and 101.98 dB where 20 ps reads 115.12 and 102.20 dB (design
+* decks at tt, extracted core).
 alterparam kick=0.1
 reset
-tran 20p 220n
+tran 50p 220n 0 50p
 let vd = v(outp) - v(outn)
 meas tran dm_start pp vd from=8n to=18n
 meas tran dm_end pp vd from=195n to=205n
@@ -134,7 +136,7 @@ destroy all
 alterparam kick=0
 alterparam kickcm=0.1
 reset
-tran 20p 220n
+tran 50p 220n 0 50p
 let vc = (v(outp) + v(outn)) / 2
 meas tran cm_start pp vc from=8n to=18n
 meas tran cm_end pp vc from=195n to=205n

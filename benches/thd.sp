@@ -11,7 +11,9 @@ set vin_value = $&vin_pk
 destroy all
 alterparam vin = $vin_value
 reset
-tran 5p 160n 100n 5p
+* A 20 ps step ceiling reads thd_pct 0.3199 % where 5 ps reads 0.3214 % and 10 ps 0.3216 %
+* (design decks at tt, extracted core), at a quarter of the timepoints.
+tran 20p 160n 100n 20p
 set wr_singlescale
 set wr_vecnames
 wrdata thd.txt v(outp) v(outn)
