@@ -7,11 +7,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dacsweep_post  # noqa: E402
 import measure  # noqa: E402
 
 TON = 20e-9
 TSTEP = 1e-6
 BAND = 0.05  # percent of the settled frequency
+
+# Starts of dacsweep read windows tried after a step, each ending where dacsweep's does
+READ_FROM = (24e-9, 32e-9, 36e-9, 40e-9, 48e-9)
 
 
 def settle_time(rising, begin, end, band):
@@ -37,6 +41,14 @@ def settle_time(rising, begin, end, band):
     return float(edges[outside[-1] + 1] - begin), settled
 
 
+def read_error(rising, step, begin, end, settled):
+    """Mean frequency of the cycles from begin to end after step, in percent from settled."""
+    edges = rising[(rising >= step + begin) & (rising <= step + end)]
+    if len(edges) < 4:
+        raise measure.MeasureError(f"fewer than 4 cycles between {begin} and {end} after the step")
+    return ((len(edges) - 1) / (edges[-1] - edges[0]) / settled - 1) * 100
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     for name, step_from in (("carry", 31), ("first", 32)):
@@ -50,6 +62,9 @@ def main():
         print(f"{name}_f_to_mhz = {after / 1e6:.5g}")
         print(f"{name}_t_start_settle_ns = {start * 1e9:.4g}")
         print(f"{name}_t_step_settle_ns = {step * 1e9:.4g}")
+        for begin in READ_FROM:
+            error = read_error(rising, TSTEP, begin, dacsweep_post.SLOT - 2e-9, after)
+            print(f"{name}_read{begin * 1e9:.0f}_pct = {error:.4g}")
 
 
 if __name__ == "__main__":

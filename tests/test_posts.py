@@ -162,6 +162,21 @@ class SettleTest(unittest.TestCase):
             self.assertAlmostEqual(settled / f_to, 1.0, delta=1e-4)
             self.assertAlmostEqual(found, 20e-9 * np.log(abs(f_from / f_to - 1) / 5e-4), delta=6e-9)
 
+    def test_read_window_error(self):
+        # the mean of f_to + (f_from - f_to) exp(-t / tau) over the window, in percent from f_to
+        begin, end, tau = 24e-9, 78e-9, 20e-9
+        for f_from, f_to in ((200e6, 204e6), (208e6, 204e6)):
+            rising = self.rising(f_from, f_to, tau)
+            tail = (f_from - f_to) * tau * (np.exp(-begin / tau) - np.exp(-end / tau)) / (end - begin)
+            found = settle_post.read_error(rising, settle_post.TSTEP, begin, end, f_to)
+            self.assertAlmostEqual(found, tail / f_to * 100, delta=0.03)
+            self.assertEqual(found > 0, f_from > f_to)
+
+    def test_read_window_too_short_fails(self):
+        rising = self.rising(200e6, 204e6, 20e-9)
+        with self.assertRaises(measure.MeasureError):
+            settle_post.read_error(rising, settle_post.TSTEP, 60e-9, 70e-9, 204e6)
+
     def test_unsettled_record_fails(self):
         rising = self.rising(200e6, 204e6, 2e-6)
         with self.assertRaises(measure.MeasureError):
