@@ -30,8 +30,10 @@ SLOT = 130e-9
 SETTLE = 80e-9
 GUARD = 2e-9
 
-# Filter-mode sweep, wide enough for the -3 dB points of every code at every corner
-SWEEP = "dec 500 50meg 600meg"
+# Filter-mode sweep, wide enough for the -3 dB points of every code at every corner. At 100 points a
+# decade the centre and Q of all 64 codes lie within 0.01 % of those at 500 (model_match at tt,
+# extracted core, the same sweeps thinned); at 50 the Q moved by up to 0.16 %.
+SWEEP = "dec 100 50meg 600meg"
 
 FAILURE = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|doAnalyses"
                      r"|Unable to open input file")
@@ -63,14 +65,18 @@ def decks(codes, filter_codes=range(model_curves.CODES)):
     # and ngspice keeps the first definition, the extracted one.
     common = f".include {header}\n.include {cells}\n.include {stdcells}\n"
 
-    # filter mode at every code, the code pins altered between runs
+    # Filter mode at every code, the code pins altered between runs. Each sweep's operating point
+    # dominates its time, and direct Newton iteration never finds it here before gmin stepping
+    # does, so noopiter goes straight to gmin stepping: 0.58 s in place of 0.90 s a code, with the
+    # same centre and Q to 1e-8 (design deck of codes 0 to 3 at tt, extracted core).
     sweeps = ["set wr_singlescale", "set wr_vecnames", "let high = vddd_level"]
     for code in filter_codes:
         sweeps += [f"alter vc{bit} dc = {'high' if code >> bit & 1 else '0'}" for bit in range(6)]
         sweeps += [f"ac {SWEEP}", "let mag = abs(v(outp) - v(outn))", f"wrdata ac{code:02d}.txt mag",
                    "destroy all"]
     filter_deck = (f"* filter mode at every code\n{common}.include {ROOT}/benches/filter_env.inc\n"
-                   ".csparam vddd_level={vddd}\n.control\n" + "\n".join(sweeps) + "\n.endc\n.end\n")
+                   ".option noopiter\n.csparam vddd_level={vddd}\n"
+                   ".control\n" + "\n".join(sweeps) + "\n.endc\n.end\n")
 
     schedule = model_curves.staircase(codes, START, SLOT)
     stop = schedule[-1][2]
