@@ -21,12 +21,15 @@ TARGET = 311
 
 LOOP_TIME = "25u"
 
-# The loop deck alone runs at reltol 1e-3 and with the trapezoidal rule at a 100 ps step ceiling,
+# The loop deck alone runs at reltol 1e-3 and with the trapezoidal rule at a 150 ps step ceiling,
 # later .options overriding sign-off's 1e-4 and gear. Over 1.5 us of the loop at fast, 1e-3 took 39%
-# less time and moved the oscillation frequency 0.015%; trap at 100 ps against gear at 50 ps is
-# measured in dacsweep's comment.
+# less time and moved the oscillation frequency 0.015%. The trapezoidal rule's error is measured in
+# dacsweep's comment, and the model bench's staircase, whose ratio gives TARGET, runs at the same
+# ceiling. At fast, 150 ps in place of 100 ps kept code 20 and read the ratio 0.14% lower with 30%
+# fewer timepoints (doc/bench_times.md).
 LOOP_RELTOL = "1e-3"
 LOOP_METHOD = "trap"
+LOOP_CEILING = "150p"
 
 # Any XSPICE instance makes ngspice cut its step at the buffers' edges, which at the default chgtol of
 # 1e-14 C cost the loop deck about 50 % more timepoints than the same deck without the logic.
@@ -148,7 +151,7 @@ def decks(folder):
             "* only what the search and its read-out need: the whole circuit over 25 us fills memory\n"
             "save v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(negen) v(done) v(fail) v(xdut.tp) v(xdut.tn)\n"
             f"stop when time gt {NOISE_END}\n"
-            f"tran 100p {LOOP_TIME} 0 100p\n"
+            f"tran {LOOP_CEILING} {LOOP_TIME} 0 {LOOP_CEILING}\n"
             "alter gnoise gain = 0\n"
             "alter @vnoise[trrandom] = [ 2 1 0 0 0 ]\n"
             "* delete all clears the met stop; the search's own stops are set again\n"

@@ -28,17 +28,17 @@ rb5 s5 c5 100
 ikick xdut.tn xdut.tp pulse(0 10u 30n 100p 100p 1n 1)
 .param tsample=1
 
-* This deck alone runs at reltol 1e-3 and with the trapezoidal rule at a 100 ps step ceiling, later
-* .options overriding sign-off's 1e-4 and gear. Over start-up and codes 0 to 4 at tt (schematic
-* cells, extracted core), trap at 100 ps took 45 % less time than gear at 50 ps and read every code
-* within 0.002 % of it, code 63 within 0.006 %; gear at 100 ps read 0.8 % low at code 63. Against
-* trap at 20 ps both read 0.24 % low at code 63 at slow_cold (doc/failures/noise_breakpoints.rst). Against
-* sign-off's 1e-4, 1e-3 took 39 % less time and moved the frequency 0.015 % (1.5 us of the calib
-* loop at fast).
+* This deck alone runs at reltol 1e-3 and with the trapezoidal rule at a 150 ps step ceiling, later
+* .options overriding sign-off's 1e-4 and gear. The trapezoidal rule reads an oscillation low by
+* about (2 pi f h)^2 / 12. Against trap at 20 ps, 100 ps read code 63 0.24 % low at slow_cold
+* (doc/failures/noise_breakpoints.rst), and 150 ps reads it a further 0.32 % low and code 0 0.04 %
+* low, moving no step by more than 0.04 %, for a third fewer timepoints (doc/bench_times.md). Gear
+* at 100 ps read 0.8 % low at code 63, because its damping grows with the step. Against sign-off's
+* 1e-4, 1e-3 took 39 % less time and moved the frequency 0.015 % (1.5 us of the calib loop at fast).
 .option reltol=1e-3 method=trap
 .control
 save v(xdut.tp) v(xdut.tn)
-tran 100p 6.12u 0 100p
+tran 150p 6.12u 0 150p
 set wr_singlescale
 set wr_vecnames
 wrdata dacsweep.txt v(xdut.tp) v(xdut.tn)

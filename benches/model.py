@@ -30,6 +30,11 @@ SLOT = 130e-9
 SETTLE = 80e-9
 GUARD = 2e-9
 
+# The staircase runs at the step ceiling of calib's loop, so that the ratio behind the target count
+# carries the same trapezoidal-rule error as the count the search makes on transistors (dacsweep's
+# comment has the figures).
+STEP_CEILING = "150p"
+
 # Filter-mode sweep, wide enough for the -3 dB points of every code at every corner. At 100 points a
 # decade the centre and Q of all 64 codes lie within 0.01 % of those at 500 (model_match at tt,
 # extracted core, the same sweeps thinned); at 50 the Q moved by up to 0.16 %.
@@ -83,7 +88,7 @@ def decks(codes, filter_codes=range(model_curves.CODES)):
     oscillation_deck = (f"* oscillation at codes {' '.join(map(str, codes))}\n{common}"
                         f".include {ROOT}/benches/model_staircase.inc\n{code_pins(schedule)}"
                         ".control\nsave v(xdut.tp) v(xdut.tn)\n"
-                        f"tran 100p {stop:.7g} 0 100p\n"
+                        f"tran {STEP_CEILING} {stop:.7g} 0 {STEP_CEILING}\n"
                         "set wr_singlescale\nset wr_vecnames\n"
                         "wrdata staircase.txt v(xdut.tp) v(xdut.tn)\n.endc\n.end\n")
     return filter_deck, oscillation_deck, schedule

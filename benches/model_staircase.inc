@@ -13,5 +13,5 @@ rlim enable limen 100
 ikick xdut.tn xdut.tp pulse(0 10u 30n 100p 100p 1n 1)
 .param tsample=1
 
-* reltol 1e-3 and trap at a 100 ps step ceiling as in dacsweep, whose comment has the figures
+* reltol 1e-3 and trap as in dacsweep, whose comment has the figures; the bench sets the step ceiling
 .option reltol=1e-3 method=trap
