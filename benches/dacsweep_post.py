@@ -10,14 +10,20 @@ import measure  # noqa: E402
 TSTART = 1e-6
 SLOT = 80e-9
 
+# Each code is read from READ_FROM after its step to 2 ns before the next. After the carry from 31
+# to 32 the frequency overshoots and settles for about 60 ns. A window from 36 ns reads it 0.13 %
+# high at slow_cold and 0.06 % at tt, where one from 24 ns read 0.30 and 0.15 % high (settle bench,
+# extracted core). The window must hold four periods of the lowest code, 102 MHz at slow_cold.
+READ_FROM = 36e-9
+
 
 def per_code(t, tank):
-    """Frequency and amplitude a side in the last 70% of each code's slot, after the regulator
-    has followed the step."""
+    """Frequency and amplitude a side over each code's read window, after the regulator has
+    followed the step."""
     frequencies, amplitudes = [], []
     for code in range(64):
         begin = TSTART + code * SLOT
-        window = (begin + 0.3 * SLOT, begin + SLOT - 2e-9)
+        window = (begin + READ_FROM, begin + SLOT - 2e-9)
         frequencies.append(measure.frequency(t, tank, 0.0, *window))
         cycles, _ = measure.envelope_ripple(t, tank, *window)
         amplitudes.append(cycles.mean() / 4)

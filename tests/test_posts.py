@@ -14,12 +14,15 @@ import settle_post  # noqa: E402
 import startup_post  # noqa: E402
 
 
-def sweep(frequencies, amplitude=0.04, step=25e-12):
-    """A differential tank waveform that runs at frequencies[k] in slot k of the dacsweep bench."""
+def sweep(frequencies, amplitude=0.04, step=25e-12, overshoot=0.0, settle=0.0):
+    """A differential tank waveform that runs at frequencies[k] in slot k of the dacsweep bench,
+    overshoot above it for the first settle seconds of each slot after the first."""
     stop = dacsweep_post.TSTART + len(frequencies) * dacsweep_post.SLOT
     t = np.arange(0.0, stop, step)
     slot = np.clip(((t - dacsweep_post.TSTART) // dacsweep_post.SLOT).astype(int), 0, len(frequencies) - 1)
-    phase = 2 * np.pi * np.cumsum(np.asarray(frequencies)[slot]) * step
+    since = t - dacsweep_post.TSTART - slot * dacsweep_post.SLOT
+    early = (slot > 0) & (since < settle)
+    phase = 2 * np.pi * np.cumsum(np.asarray(frequencies)[slot] * (1 + overshoot * early)) * step
     return t, amplitude * np.sin(phase)
 
 
@@ -43,6 +46,16 @@ class DacsweepTest(unittest.TestCase):
         self.assertEqual(index, 40)
         step_down, _ = measure.largest_step(frequencies[::-1])
         self.assertAlmostEqual(step_down, step, delta=1e-9)
+
+    def test_settling_before_the_window_left_out(self):
+        # a 3 % overshoot over the first 30 ns of each slot, as after a carry, is not read
+        planted = [125e6 * 1.015 ** code for code in range(64)]
+        frequencies, _ = dacsweep_post.per_code(*sweep(planted, overshoot=0.03, settle=30e-9))
+        for found, wanted in zip(frequencies, planted):
+            self.assertAlmostEqual(found / wanted, 1.0, delta=1e-3)
+        # one that lasts past the window's start is
+        frequencies, _ = dacsweep_post.per_code(*sweep(planted, overshoot=0.03, settle=50e-9))
+        self.assertGreater(frequencies[1] / planted[1], 1.005)
 
     def test_short_record_fails(self):
         t, tank = sweep([200e6] * 10)
