@@ -6,7 +6,7 @@ Oscillation frequency over the 64 codes, stepped in one transient after a kick a
 ven enable 0 pwl(0 0 {ton} 0 {ton+100p} {vddd})
 rneg enable negen 100
 rlim enable limen 100
-.param code=0 slot=80n tstart=1u
+.param code=0 slot=84n tstart=1u
 
 * the code counts up one step per slot after tstart, through 100 Ohm with 100 ps edges
 vb0 s0 0 pulse(0 {vddd} {tstart+slot} 100p 100p {slot-100p} {2*slot})
@@ -38,7 +38,7 @@ ikick xdut.tn xdut.tp pulse(0 10u 30n 100p 100p 1n 1)
 .option reltol=1e-3 method=trap
 .control
 save v(xdut.tp) v(xdut.tn)
-tran 150p 6.12u 0 150p
+tran 150p 6.376u 0 150p
 set wr_singlescale
 set wr_vecnames
 wrdata dacsweep.txt v(xdut.tp) v(xdut.tn)

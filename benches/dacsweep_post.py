@@ -8,24 +8,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 TSTART = 1e-6
-SLOT = 80e-9
+SLOT = 84e-9
 
-# Each code is read from READ_FROM after its step to 2 ns before the next. After the carry from 31
-# to 32 the frequency overshoots and settles for about 60 ns. A window from 36 ns reads it 0.13 %
-# high at slow_cold and 0.06 % at tt, where one from 24 ns read 0.30 and 0.15 % high (settle bench,
-# extracted core). The window must hold four periods of the lowest code, 102 MHz at slow_cold.
-READ_FROM = 36e-9
+# Each code's frequency is read from FREQUENCY_FROM after its step and its amplitude from
+# AMPLITUDE_FROM, both to 2 ns before the next step. After the carry from 31 to 32 the frequency
+# overshoots and settles for about 60 ns: read from 36 ns it comes 0.11 % high at slow_cold and 0.05 %
+# at tt, where 80 ns slots read from 24 ns had it 0.30 and 0.15 % high (settle bench, extracted
+# core). The lowest code runs at 98.6 MHz at slow, and the windows must hold four periods for the
+# frequency and five for the amplitude, which they do down to 87 and 86 MHz.
+FREQUENCY_FROM = 36e-9
+AMPLITUDE_FROM = 24e-9
 
 
 def per_code(t, tank):
-    """Frequency and amplitude a side over each code's read window, after the regulator has
-    followed the step."""
+    """Frequency and amplitude a side of each code, read after the regulator has followed the step."""
     frequencies, amplitudes = [], []
     for code in range(64):
         begin = TSTART + code * SLOT
-        window = (begin + READ_FROM, begin + SLOT - 2e-9)
-        frequencies.append(measure.frequency(t, tank, 0.0, *window))
-        cycles, _ = measure.envelope_ripple(t, tank, *window)
+        end = begin + SLOT - 2e-9
+        frequencies.append(measure.frequency(t, tank, 0.0, begin + FREQUENCY_FROM, end))
+        cycles, _ = measure.envelope_ripple(t, tank, begin + AMPLITUDE_FROM, end)
         amplitudes.append(cycles.mean() / 4)
     return frequencies, amplitudes
 

@@ -14,16 +14,17 @@ import settle_post  # noqa: E402
 import startup_post  # noqa: E402
 
 
-def sweep(frequencies, amplitude=0.04, step=25e-12, overshoot=0.0, settle=0.0):
+def sweep(frequencies, amplitude=0.04, step=25e-12, overshoot=0.0, settle=0.0, phase=0.0):
     """A differential tank waveform that runs at frequencies[k] in slot k of the dacsweep bench,
-    overshoot above it for the first settle seconds of each slot after the first."""
+    overshoot above it for the first settle seconds of each slot after the first, starting at phase
+    (in cycles)."""
     stop = dacsweep_post.TSTART + len(frequencies) * dacsweep_post.SLOT
     t = np.arange(0.0, stop, step)
     slot = np.clip(((t - dacsweep_post.TSTART) // dacsweep_post.SLOT).astype(int), 0, len(frequencies) - 1)
     since = t - dacsweep_post.TSTART - slot * dacsweep_post.SLOT
     early = (slot > 0) & (since < settle)
-    phase = 2 * np.pi * np.cumsum(np.asarray(frequencies)[slot] * (1 + overshoot * early)) * step
-    return t, amplitude * np.sin(phase)
+    cycles = phase + np.cumsum(np.asarray(frequencies)[slot] * (1 + overshoot * early)) * step
+    return t, amplitude * np.sin(2 * np.pi * cycles)
 
 
 class DacsweepTest(unittest.TestCase):
@@ -56,6 +57,14 @@ class DacsweepTest(unittest.TestCase):
         # one that lasts past the window's start is
         frequencies, _ = dacsweep_post.per_code(*sweep(planted, overshoot=0.03, settle=50e-9))
         self.assertGreater(frequencies[1] / planted[1], 1.005)
+
+    def test_lowest_code_at_any_phase(self):
+        # codes from 88 MHz up, the windows starting anywhere in a cycle
+        planted = [88e6 * 1.016 ** code for code in range(64)]
+        for phase in np.linspace(0.0, 1.0, 8, endpoint=False):
+            frequencies, amplitudes = dacsweep_post.per_code(*sweep(planted, phase=phase))
+            self.assertAlmostEqual(frequencies[0] / planted[0], 1.0, delta=1e-3)
+            self.assertAlmostEqual(amplitudes[0], 0.02, delta=2e-4)
 
     def test_short_record_fails(self):
         t, tank = sweep([200e6] * 10)
