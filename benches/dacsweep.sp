@@ -32,9 +32,10 @@ ikick xdut.tn xdut.tp pulse(0 10u 30n 100p 100p 1n 1)
 * .options overriding sign-off's 1e-4 and gear. The trapezoidal rule reads an oscillation low by
 * about (2 pi f h)^2 / 12. Against trap at 20 ps, 100 ps read code 63 0.24 % low at slow_cold
 * (doc/failures/noise_breakpoints.rst), and 150 ps reads it a further 0.32 % low and code 0 0.04 %
-* low, moving no step by more than 0.04 %, for a third fewer timepoints (doc/bench_times.md). Gear
-* at 100 ps read 0.8 % low at code 63, because its damping grows with the step. Against sign-off's
-* 1e-4, 1e-3 took 39 % less time and moved the frequency 0.015 % (1.5 us of the calib loop at fast).
+* low, moving no step by more than 0.04 %, for a third fewer timepoints (dacsweep at slow_cold,
+* doc/bench_times.md). Gear at 100 ps read 0.8 % low at code 63, because its damping grows with the
+* step. Against sign-off's 1e-4, 1e-3 took 39 % less time and moved the frequency 0.015 % (1.5 us
+* of the calib loop at fast).
 .option reltol=1e-3 method=trap
 .control
 save v(xdut.tp) v(xdut.tn)

@@ -36,8 +36,8 @@ GUARD = 2e-9
 STEP_CEILING = "150p"
 
 # Filter-mode sweep, wide enough for the -3 dB points of every code at every corner. At 100 points a
-# decade the centre and Q of all 64 codes lie within 0.01 % of those at 500 (model_match at tt,
-# extracted core, the same sweeps thinned); at 50 the Q moved by up to 0.16 %.
+# decade the centre and Q of all 64 codes lie within 0.008 and 0.014 % of those at 500 (model_match
+# at the four corners, extracted core, the same sweeps thinned); at 50 the Q moved by up to 0.16 %.
 SWEEP = "dec 100 50meg 600meg"
 
 FAILURE = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|doAnalyses"
@@ -71,9 +71,9 @@ def decks(codes, filter_codes=range(model_curves.CODES)):
     common = f".include {header}\n.include {cells}\n.include {stdcells}\n"
 
     # Filter mode at every code, the code pins altered between runs. Each sweep's operating point
-    # dominates its time, and direct Newton iteration never finds it here before gmin stepping
-    # does, so noopiter goes straight to gmin stepping: 0.58 s in place of 0.90 s a code, with the
-    # same centre and Q to 1e-8 (design deck of codes 0 to 3 at tt, extracted core).
+    # takes most of its time, and direct Newton iteration never finds it here, even in 1000
+    # iterations, so noopiter goes straight to gmin stepping: 232 in place of 327 iterations a code,
+    # with the same centre and Q to 1e-8 (design deck of codes 0 to 3 at tt, extracted core).
     sweeps = ["set wr_singlescale", "set wr_vecnames", "let high = vddd_level"]
     for code in filter_codes:
         sweeps += [f"alter vc{bit} dc = {'high' if code >> bit & 1 else '0'}" for bit in range(6)]

@@ -9,6 +9,5 @@ amplitude read, which needs five rising crossings of the mean, found four at cod
 the same window happened to hold five, which is why the first runs there passed.
 
 The slot is now 84 ns. The frequency is read from 36 ns, where the carry's overshoot has settled to
-0.11 % at slow_cold (settle bench), and the amplitude from 24 ns as before, since the regulated
-swing settles sooner and amp_min_mv has the least margin of the amplitude figures. Both windows then
-hold enough cycles down to 87 MHz, and a unit test reads codes from 88 MHz at eight phases.
+0.11 % at slow_cold (settle bench), and the amplitude from 24 ns as before. Both windows then hold
+enough cycles down to 87 MHz, and a unit test reads codes from 88 MHz at eight phases.
