@@ -30,8 +30,15 @@ SLOT = 130e-9
 SETTLE = 80e-9
 GUARD = 2e-9
 
-# Filter-mode sweep, wide enough for the -3 dB points of every code at every corner
-SWEEP = "dec 500 50meg 600meg"
+# The staircase runs at the step ceiling of calib's loop, so that the ratio behind the target count
+# carries the same trapezoidal-rule error as the count the search makes on transistors (dacsweep's
+# comment has the figures).
+STEP_CEILING = "150p"
+
+# Filter-mode sweep, wide enough for the -3 dB points of every code at every corner. At 100 points a
+# decade the centre and Q of all 64 codes lie within 0.008 and 0.014 % of those at 500 (model_match
+# at the four corners, extracted core, the same sweeps thinned); at 50 the Q moved by up to 0.16 %.
+SWEEP = "dec 100 50meg 600meg"
 
 FAILURE = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|doAnalyses"
                      r"|Unable to open input file")
@@ -63,21 +70,25 @@ def decks(codes, filter_codes=range(model_curves.CODES)):
     # and ngspice keeps the first definition, the extracted one.
     common = f".include {header}\n.include {cells}\n.include {stdcells}\n"
 
-    # filter mode at every code, the code pins altered between runs
+    # Filter mode at every code, the code pins altered between runs. Each sweep's operating point
+    # takes most of its time, and direct Newton iteration never finds it here, even in 1000
+    # iterations, so noopiter goes straight to gmin stepping: 232 in place of 327 iterations a code,
+    # with the same centre and Q to 1e-8 (design deck of codes 0 to 3 at tt, extracted core).
     sweeps = ["set wr_singlescale", "set wr_vecnames", "let high = vddd_level"]
     for code in filter_codes:
         sweeps += [f"alter vc{bit} dc = {'high' if code >> bit & 1 else '0'}" for bit in range(6)]
         sweeps += [f"ac {SWEEP}", "let mag = abs(v(outp) - v(outn))", f"wrdata ac{code:02d}.txt mag",
                    "destroy all"]
     filter_deck = (f"* filter mode at every code\n{common}.include {ROOT}/benches/filter_env.inc\n"
-                   ".csparam vddd_level={vddd}\n.control\n" + "\n".join(sweeps) + "\n.endc\n.end\n")
+                   ".option noopiter\n.csparam vddd_level={vddd}\n"
+                   ".control\n" + "\n".join(sweeps) + "\n.endc\n.end\n")
 
     schedule = model_curves.staircase(codes, START, SLOT)
     stop = schedule[-1][2]
     oscillation_deck = (f"* oscillation at codes {' '.join(map(str, codes))}\n{common}"
                         f".include {ROOT}/benches/model_staircase.inc\n{code_pins(schedule)}"
                         ".control\nsave v(xdut.tp) v(xdut.tn)\n"
-                        f"tran 100p {stop:.7g} 0 100p\n"
+                        f"tran {STEP_CEILING} {stop:.7g} 0 {STEP_CEILING}\n"
                         "set wr_singlescale\nset wr_vecnames\n"
                         "wrdata staircase.txt v(xdut.tp) v(xdut.tn)\n.endc\n.end\n")
     return filter_deck, oscillation_deck, schedule

@@ -14,13 +14,17 @@ import settle_post  # noqa: E402
 import startup_post  # noqa: E402
 
 
-def sweep(frequencies, amplitude=0.04, step=25e-12):
-    """A differential tank waveform that runs at frequencies[k] in slot k of the dacsweep bench."""
+def sweep(frequencies, amplitude=0.04, step=25e-12, overshoot=0.0, settle=0.0, phase=0.0):
+    """A differential tank waveform that runs at frequencies[k] in slot k of the dacsweep bench,
+    overshoot above it for the first settle seconds of each slot after the first, starting at phase
+    (in cycles)."""
     stop = dacsweep_post.TSTART + len(frequencies) * dacsweep_post.SLOT
     t = np.arange(0.0, stop, step)
     slot = np.clip(((t - dacsweep_post.TSTART) // dacsweep_post.SLOT).astype(int), 0, len(frequencies) - 1)
-    phase = 2 * np.pi * np.cumsum(np.asarray(frequencies)[slot]) * step
-    return t, amplitude * np.sin(phase)
+    since = t - dacsweep_post.TSTART - slot * dacsweep_post.SLOT
+    early = (slot > 0) & (since < settle)
+    cycles = phase + np.cumsum(np.asarray(frequencies)[slot] * (1 + overshoot * early)) * step
+    return t, amplitude * np.sin(2 * np.pi * cycles)
 
 
 class DacsweepTest(unittest.TestCase):
@@ -43,6 +47,24 @@ class DacsweepTest(unittest.TestCase):
         self.assertEqual(index, 40)
         step_down, _ = measure.largest_step(frequencies[::-1])
         self.assertAlmostEqual(step_down, step, delta=1e-9)
+
+    def test_settling_before_the_window_left_out(self):
+        # a 3 % overshoot over the first 30 ns of each slot, as after a carry, is not read
+        planted = [125e6 * 1.015 ** code for code in range(64)]
+        frequencies, _ = dacsweep_post.per_code(*sweep(planted, overshoot=0.03, settle=30e-9))
+        for found, wanted in zip(frequencies, planted):
+            self.assertAlmostEqual(found / wanted, 1.0, delta=1e-3)
+        # one that lasts past the window's start is
+        frequencies, _ = dacsweep_post.per_code(*sweep(planted, overshoot=0.03, settle=50e-9))
+        self.assertGreater(frequencies[1] / planted[1], 1.005)
+
+    def test_lowest_code_at_any_phase(self):
+        # codes from 88 MHz up, the windows starting anywhere in a cycle
+        planted = [88e6 * 1.016 ** code for code in range(64)]
+        for phase in np.linspace(0.0, 1.0, 8, endpoint=False):
+            frequencies, amplitudes = dacsweep_post.per_code(*sweep(planted, phase=phase))
+            self.assertAlmostEqual(frequencies[0] / planted[0], 1.0, delta=1e-3)
+            self.assertAlmostEqual(amplitudes[0], 0.02, delta=2e-4)
 
     def test_short_record_fails(self):
         t, tank = sweep([200e6] * 10)
@@ -161,6 +183,21 @@ class SettleTest(unittest.TestCase):
             found, settled = settle_post.settle_time(rising, settle_post.TSTEP, 1.8e-6, 0.05)
             self.assertAlmostEqual(settled / f_to, 1.0, delta=1e-4)
             self.assertAlmostEqual(found, 20e-9 * np.log(abs(f_from / f_to - 1) / 5e-4), delta=6e-9)
+
+    def test_read_window_error(self):
+        # the mean of f_to + (f_from - f_to) exp(-t / tau) over the window, in percent from f_to
+        begin, end, tau = 24e-9, 78e-9, 20e-9
+        for f_from, f_to in ((200e6, 204e6), (208e6, 204e6)):
+            rising = self.rising(f_from, f_to, tau)
+            tail = (f_from - f_to) * tau * (np.exp(-begin / tau) - np.exp(-end / tau)) / (end - begin)
+            found = settle_post.read_error(rising, settle_post.TSTEP, begin, end, f_to)
+            self.assertAlmostEqual(found, tail / f_to * 100, delta=0.03)
+            self.assertEqual(found > 0, f_from > f_to)
+
+    def test_read_window_too_short_fails(self):
+        rising = self.rising(200e6, 204e6, 20e-9)
+        with self.assertRaises(measure.MeasureError):
+            settle_post.read_error(rising, settle_post.TSTEP, 60e-9, 70e-9, 204e6)
 
     def test_unsettled_record_fails(self):
         rising = self.rising(200e6, 204e6, 2e-6)
