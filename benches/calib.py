@@ -15,9 +15,9 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 # Target count of a 64-cycle window: 200 MHz times the oscillation-to-filter ratio at tt, without
-# mismatch, over 40 MHz, times 64. The ratio, 0.9767, is the model bench's at code 32, where tt
-# trims (extracted core). The same constant serves every corner and sample.
-TARGET = 313
+# mismatch, over 40 MHz, times 64. The ratio, 0.9752, is the model bench's at code 32, where tt
+# trims (extracted core, 150 ps step ceiling). The same constant serves every corner and sample.
+TARGET = 312
 
 LOOP_TIME = "25u"
 

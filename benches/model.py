@@ -13,9 +13,10 @@ import model_curves  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Target count of a 256-cycle window: 200 MHz x 0.9767 / 40 MHz x 256 = 1250.1 (calib's TARGET of 313
-# for 64 cycles, with the ratio at tt without mismatch at code 32, where tt trims)
-TARGET = 1250
+# Target count of a 256-cycle window: 200 MHz x 0.9752 / 40 MHz x 256 = 1248.3 (calib's TARGET of 312
+# for 64 cycles, with the ratio at tt without mismatch at code 32, where tt trims, model bench at the
+# 150 ps step ceiling)
+TARGET = 1248
 
 MODEL_CODES = (0, 9, 18, 27, 36, 45, 54, 63)
 PROBE_CODES = (4, 31, 58)
