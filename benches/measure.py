@@ -94,13 +94,16 @@ def crossings(t, v, level, edge):
     return t[index] + share * (t[index + 1] - t[index])
 
 
-def frequency(t, v, level, t_from, t_to):
-    """Mean frequency from the rising crossings of level within the window."""
+def frequency(t, v, level, t_from, t_to, least=4):
+    """Mean frequency from the rising crossings of level within the window, at least least of them."""
+    if least < 2:
+        raise MeasureError("a mean frequency needs at least 2 rising crossings")
     t, v = _waveform(t, v)
     t, v = _window(t, v, t_from, t_to)
     rising = crossings(t, v, level, "rise")
-    if len(rising) < 4:
-        raise MeasureError(f"{len(rising)} rising crossings of {level} between {t_from} and {t_to}, at least 4 needed")
+    if len(rising) < least:
+        raise MeasureError(f"{len(rising)} rising crossings of {level} between {t_from} and {t_to}, "
+                           f"at least {least} needed")
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 

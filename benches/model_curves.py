@@ -79,7 +79,11 @@ def staircase_frequencies(t, v, schedule, settle, guard):
     """Mean frequency of v at each code of a staircase, as {code: Hz}.
 
     A code is read from settle after its edge to guard before the next. The first code, held from
-    the start of the run, is read over a window of the same length at the end of its slot.
+    the start of the run, is read over a window of the same length at the end of its slot. Three
+    rising crossings (two whole cycles) are enough: the model bench's 48 ns window must also read a
+    resonator far below its range, such as the 70 MHz at code 0 of a regulator whose first tail is
+    an eighth of its width (the amp_reg_tail_width fault at slow_cold, model bench, schematic),
+    which holds 3.4 cycles.
     """
     if len(schedule) < 2:
         raise MeasureError("a staircase needs at least 2 codes")
@@ -90,7 +94,7 @@ def staircase_frequencies(t, v, schedule, settle, guard):
     for code, start, end in schedule:
         if code in frequencies:
             raise MeasureError(f"code {code} is stepped twice")
-        frequencies[code] = measure.frequency(t, v, 0.0, end - guard - length, end - guard)
+        frequencies[code] = measure.frequency(t, v, 0.0, end - guard - length, end - guard, least=3)
     return frequencies
 
 

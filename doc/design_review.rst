@@ -233,3 +233,106 @@ names the run that covers it. Runs are the project's own benches under ``signoff
      - blocks
      - Every bench is timed from its measured cost.
      - ``doc/bench_times.md``.
+   * - R20
+     - startup_low read 5.5 ps at every corner. The old measurement took the disabled limiter's low
+       output at the enable as the first low event, and the limiter toggles on the tank's noise as
+       soon as it is enabled, so the row was met by an artefact.
+     - blocks startup_low
+     - The start-up is timed on the tank: from the enable to the first time the differential
+       envelope reaches 90 % of its settled (noiseless) value with osc_clk's edges matching the
+       tank's cycles one for one from then on (``measure.start_time``). The margin is printed at
+       code 0 as well as 63, and a row of our own (start_wait) holds cal_ctrl's 32-cycle start wait
+       above the slower of the two codes (``doc/failures/limiter_noise_at_fast.rst``).
+     - startup at every corner (rows startup_low, startup_high, start_wait); unit tests of the
+       measurement with an idle lead-in, a lead-in of noise edges, both codes' orders and garbled
+       records.
+   * - R21
+     - J1C left saturation at code 63 at slow and fast (margin_mv -35.7 and -7.7 mV), and g(n1) was
+       7.3 to 10.2 uS against 6.
+     - risks main and centre at corners
+     - The n1 stack was rebuilt (f0ec020): M1 10u/0.2u lifts n1 about 0.1 V, the J1 family is wider
+       with 1u cascodes, MD3 with a constant feed places J1's drain, the J2 family is twice as wide
+       and vbp is about 0.13 V. margin_mv is 27 mV or more at every corner. The longer M2 lowered
+       g(n1) only with a delay that lifted Q past 4.5, and J1 as one long device raised g(n1) by
+       half, so g(n1) (6.6 to 11.1 uS) and M1's shift between the modes (up to 2.7 %) stay open
+       (``doc/failures/active_inductor_j1_stack_headroom.rst``, ``neg_gm_tail_balance.rst``).
+     - fmode's margin_mv, gn1_us and m1_shift_pct at every corner; the crossings
+       (``doc/crossings.md``); ``signoff/pending`` (m1-shift, gn1-loss, crossings-m1-shift).
+   * - R22
+     - dac_step read 2.33 % at slow_cold and 2.24 % over the seeds against 2.5 %.
+     - risks dac_step
+     - Part of it was the measurement: after a carry the frequency overshoots for tens of
+       nanoseconds, and dacsweep read from 24 ns into its slot. It now reads the frequency from
+       36 ns of an 84 ns slot, where the settle bench puts the read error of the carry 31 to 32 at
+       0.11 % or less (``doc/failures/dacsweep_read_window_cycles.rst``). The converter's shape
+       (MB's and the gyrator's compression) was evened out with a constant pedestal and a small
+       feedback copy into sx, and the steering switches were narrowed; the carries left are the
+       bias lines' settling and the switches' kick (``doc/failures/bias_dac_step_shape.rst``).
+       dacsweep prints step_code. The swing at slow_cold came from amp_reg's integrator offset
+       (``doc/failures/amp_reg_swing_slow_cold.rst``).
+     - dacsweep at four corners and eight seeds (dac_step, dac_step_mismatch, cal_swing_low and
+       its mismatch row).
+   * - R23
+     - rst_n cleared the reference domain directly and was released asynchronously to clk_ref, so a
+       release inside a flop's removal window could leave READ cycling with neither done nor fail.
+     - risks the search on silicon
+     - A two-flop synchroniser on clk_ref (asynchronous assert, synchronous release) resets every
+       flop of the reference domain; an upset state or an empty trial bit outside idle raises fail.
+       rst_n is a false path in the SDC, and recovery and removal are timed on the synchronised net
+       (``doc/failures/cal_ctrl_reset_release.rst``).
+     - logic bench (reset released at ten phases of clk_ref, each ending in done; an upset state
+       and a lost trial bit ending in fail); reset test; rows flow_recovery and flow_removal.
+   * - R24
+     - centre was printed even when the model's search ended in fail, whose code 32 can lie within a
+       step of 200 MHz.
+     - risks centre and centre_mismatch
+     - Rows of our own on the model's fail flag.
+     - model bench at every corner and seed (rows model_fail, model_fail_mismatch).
+   * - R25
+     - The kit's LU.b flags an N+ shape only when no part of it lies within 20 um of a tie, where
+       the specification asks it of every part.
+     - leaves a part of the specification unbuilt
+     - ``tools/tie_distance.py`` measures on the drawn core the largest distance from any part of N+
+       outside an N-well to the nearest substrate tie. The wide-metal spacing, which the kit's deck
+       checks with the specification's numbers, stays listed as not built.
+     - row latchup_tie in ``signoff/core.toml``; ``signoff/pending`` (kit-rules-script).
+   * - R26
+     - The datasheet did not state gain, noise figure, impedances, compression, intercept,
+       rejection or group delay.
+     - the datasheet misses what a receiver designer asks first
+     - Design runs at tt (``make receiver``: ``benches/receiver.sp``, ``benches/receiver_tones.sp``
+       with ``benches/receiver_post.py`` and its tests) and calib's gain at the kept code at every
+       corner. The gain is not raised in the second-order IP.
+     - the datasheet's receiver section, each figure with its run.
+   * - R27
+     - CI took 56 to 57 minutes, with calib at fast at 34.8 of its 35 minutes.
+     - blocks the next version
+     - calib's loop at chgtol 1e-13 with the tank noise cut at 0.5 us, the oscillating decks at a
+       150 ps step ceiling (their frequencies read low by about (2 pi f h)^2/12, 0.3 % at 200 MHz,
+       common to every corner and taken into the target counts), startup's runs at 1.5 us with a
+       997.3 ps noise sample, the model's filter sweeps at 100 points a decade, thd at 20 ps and
+       fmode's ring-downs at 50 ps. Each lever is recorded with the figures it moved in
+       ``doc/bench_times.md``.
+     - the bench-time table of the final CI run.
+   * - R28
+     - Mismatch seed 7's ratio was 1.1 to 1.6 % under tt's, and the device behind it was unknown.
+     - risks centre_mismatch
+     - ``make mismatch-split`` reran the seed with the MOS mismatch on one block, then one device,
+       at a time: MD1, the j1 line's reference diode in dac_conv, carries about 1.2 % of it. J1 and
+       the neg_gm tails follow MD1 while J2 and the neg_gm sources do not, and one sigma of MD1
+       moves the ratio 0.55 to 0.7 %. The fix (the sources taken from the tails' own line) changes
+       neg_gm, dac_conv and the core's layout and is not built
+       (``doc/failures/dac_conv_j1_reference_mismatch.rst``).
+     - model bench over eight seeds; ``signoff/pending`` (ratio-spread).
+   * - R29
+     - The power row left cal_ctrl out, and core_power, on ideal bias with an unloaded tank, could
+       hardly fail.
+     - minor
+     - The power bench takes cal_ctrl through the stock flow to its clock tree, simulates the cell
+       netlist at rest in Icarus and adds OpenROAD's power. cal_ctrl at rest was 49 uW on the first
+       such run; the reference domain now runs behind the clock gate but for the two start flops,
+       and CTS no longer balances the idle branch, which leaves about 6 uW
+       (``doc/failures/cal_ctrl_idle_clock_power.rst``). signoff/core.toml holds a row that the
+       layout can break: core_margin, the start-up margin at code 63 of the extracted core alone on
+       the top's calibration bias (``make core-bias``), at least 1.85.
+     - power at tt; core_margin at every corner in ``signoff/core.toml``.

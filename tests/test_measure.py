@@ -115,6 +115,15 @@ class FrequencyTest(unittest.TestCase):
         with self.assertRaises(MeasureError):
             measure.frequency(self.t, self.v, 0.6, 5e-9, 60e-9)
 
+    def test_fewer_crossings_allowed(self):
+        # 5 to 19 ns at 213.7 MHz holds 3.0 cycles: 3 rising crossings, too few by default
+        with self.assertRaises(MeasureError):
+            measure.frequency(self.t, self.v, 0.6, 5e-9, 19e-9)
+        found = measure.frequency(self.t, self.v, 0.6, 5e-9, 19e-9, least=3)
+        self.assertAlmostEqual(found / self.f, 1, delta=1e-4)
+        with self.assertRaises(MeasureError):
+            measure.frequency(self.t, self.v, 0.6, 5e-9, 19e-9, least=1)
+
 
 class LargestStepTest(unittest.TestCase):
     def test_rising_step(self):
