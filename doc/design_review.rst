@@ -242,7 +242,9 @@ names the run that covers it. Runs are the project's own benches under ``signoff
        envelope reaches 90 % of its settled (noiseless) value with osc_clk's edges matching the
        tank's cycles one for one from then on (``measure.start_time``). The margin is printed at
        code 0 as well as 63, and a row of our own (start_wait) holds cal_ctrl's 32-cycle start wait
-       above the slower of the two codes (``doc/failures/limiter_noise_at_fast.rst``).
+       above the slower of the two codes (``doc/failures/limiter_noise_at_fast.rst``). In the CI run
+       of aae8ea1 code 0 takes 11.5 to 427.5 ns and code 63 330 to 478 ns, and the wait leaves
+       322 ns or more.
      - startup at every corner (rows startup_low, startup_high, start_wait); unit tests of the
        measurement with an idle lead-in, a lead-in of noise edges, both codes' orders and garbled
        records.
@@ -269,7 +271,9 @@ names the run that covers it. Runs are the project's own benches under ``signoff
        feedback copy into sx, and the steering switches were narrowed; the carries left are the
        bias lines' settling and the switches' kick (``doc/failures/bias_dac_step_shape.rst``).
        dacsweep prints step_code. The swing at slow_cold came from amp_reg's integrator offset
-       (``doc/failures/amp_reg_swing_slow_cold.rst``).
+       (``doc/failures/amp_reg_swing_slow_cold.rst``). In the CI run of aae8ea1 dac_step reads 1.61
+       to 1.72 % at the corners and 1.63 to 1.79 % over the seeds, and cal_swing_low 6.84 mV at
+       slow_cold (8.7 mV or more elsewhere).
      - dacsweep at four corners and eight seeds (dac_step, dac_step_mismatch, cal_swing_low and
        its mismatch row).
    * - R23
@@ -312,7 +316,9 @@ names the run that covers it. Runs are the project's own benches under ``signoff
        common to every corner and taken into the target counts), startup's runs at 1.5 us with a
        997.3 ps noise sample, the model's filter sweeps at 100 points a decade, thd at 20 ps and
        fmode's ring-downs at 50 ps. Each lever is recorded with the figures it moved in
-       ``doc/bench_times.md``.
+       ``doc/bench_times.md``. The CI run of aae8ea1 took 31.6 minutes, its spec stage 202
+       CPU-minutes (calib 11.9 to 13.1 minutes a corner, startup 4.8 to 5.1, dacsweep 5.9 to 6.7,
+       still over 6 in 11 of its 12 runs: ``signoff/pending``, dacsweep-minutes).
      - the bench-time table of the final CI run.
    * - R28
      - Mismatch seed 7's ratio was 1.1 to 1.6 % under tt's, and the device behind it was unknown.

@@ -28,87 +28,109 @@ real-number model, fed at each corner and seed with curves from transistor runs 
 core; the logic rows from Icarus; the flow rows from cal_ctrl routed in the kit's stock OpenROAD
 flow. All figures come from one run, `.ci/run` (that is, `make test`, `signoff run
 signoff/core.toml` and `signoff run signoff/gyrator_bpf.toml`) in a fresh clone of commit
-64c1c98 with an empty HOME, on 2026-12-25, 8 cores, which took 56 minutes. The table
+aae8ea1 with an empty HOME, on 2026-12-25, 8 cores, which took 31.6 minutes. The table
 is printed by `tools/datasheet_table.py --status` from that run's
 `build/signoff/gyrator_bpf/spec/values.csv`; the rows from tails_off down are the project's own
-(see `doc/design_review.rst`, S1 to S3), the others are the specification's. Both
-signoff/core.toml (DRC, LVS, the core's power row and the layout fault) and signoff/gyrator_bpf.toml
-(every row, and the three planted faults) ended `SIGNOFF PASS`. The oscillation frequencies read
-about 0.1 % low at 180 MHz and 0.24 % low at 275 MHz, the step error of the transient
-(`doc/failures/noise_breakpoints.rst`).
+(see `doc/design_review.rst`: S1 to S3 for tails_off to search_fail, R20, R23 and R24 for the
+rest), the others are the specification's. Both signoff/core.toml (DRC, LVS, the core's power,
+core_margin and latchup_tie rows, and the layout fault) and signoff/gyrator_bpf.toml (every row,
+and the three planted faults) ended `SIGNOFF PASS`. The oscillating decks run at a 150 ps step
+ceiling, which reads their frequencies low by about (2 pi f h)^2 / 12, 0.3 % at 200 MHz; the
+target counts carry the same error, taken from tt's ratio at that ceiling
+(`doc/bench_times.md`).
 
 | Row | Limit | tt | slow | fast | slow_cold | Mismatch, 8 seeds at tt | Status |
 |---|---|---|---|---|---|---|---|
-| main_tt | ≤ 3 % | 0.4 | – | – | – | – | met |
-| main | ≤ 3 % | 0.4 | 0.6 | 0.7 | 0.3 | – | met |
-| centre | ≤ 3 % | 0.3806 | 0.5869 | 0.691 | 0.2924 | – | met |
-| centre_mismatch | ≤ 3 % | – | – | – | – | 0.1986 to 2.099 | met |
-| centre_stretch | ≤ 1.5 % | 0.3806 | 0.5869 | 0.691 | 0.2924 | – | met (stretch) |
-| dac_low | ≤ 160 MHz | 115.2 | 98.6 | 134.5 | 102.2 | – | met |
-| dac_low_mismatch | ≤ 160 MHz | – | – | – | – | 112.5 to 117.5 | met |
-| dac_high | ≥ 250 MHz | 322.1 | 269.1 | 374.4 | 281.5 | – | met |
-| dac_high_mismatch | ≥ 250 MHz | – | – | – | – | 316.1 to 333.1 | met |
-| dac_step | ≤ 2.5 % | 2.121 | 2.133 | 2.036 | 2.332 | – | met |
-| dac_step_mismatch | ≤ 2.5 % | – | – | – | – | 2.07 to 2.242 | met |
-| osc_ceiling | ≤ 400 MHz | 322.1 | 269.1 | 374.4 | 281.5 | – | met |
-| osc_ceiling_mismatch | ≤ 400 MHz | – | – | – | – | 316.1 to 333.1 | met |
-| q | ≥ 2 ≤ 4.5 | 2.979 | 2.955 | 2.862 | 3.112 | – | met |
-| stable | ≥ 40 dB | 102.2 | 104.6 | 100.5 | 103.1 | – | met |
-| noise | ≤ 50 nV/rtHz | 32.61 | 33.6 | 31.18 | 31.76 | – | met |
-| thd | ≤ 2 % | 0.3214 | 0.2472 | 0.3672 | 0.3333 | – | met |
-| startup_low | ≤ 1000 ns | 0.005498 | 0.005555 | 0.005429 | 0.00557 | – | met |
-| startup_high | ≤ 1000 ns | 325.9 | 254.3 | 348.5 | 359.9 | – | met |
-| amp_stable | ≤ 5 % | 0.222 | 0.1869 | 0.0354 | 0.9728 | – | met |
-| power | ≤ 450 uW | 369 | – | – | – | – | met |
+| main_tt | ≤ 3 % | 0.6 | – | – | – | – | met |
+| main | ≤ 3 % | 0.6 | 0.5 | 0.3 | 0.3 | – | met |
+| centre | ≤ 3 % | 0.5876 | 0.5153 | 0.292 | 0.2817 | – | met |
+| centre_mismatch | ≤ 3 % | – | – | – | – | 0.02945 to 1.338 | met |
+| centre_stretch | ≤ 1.5 % | 0.5876 | 0.5153 | 0.292 | 0.2817 | – | met (stretch) |
+| dac_low | ≤ 160 MHz | 118 | 102.4 | 138.7 | 101.3 | – | met |
+| dac_low_mismatch | ≤ 160 MHz | – | – | – | – | 116.9 to 120.7 | met |
+| dac_high | ≥ 250 MHz | 318.3 | 267.2 | 379.5 | 264.2 | – | met |
+| dac_high_mismatch | ≥ 250 MHz | – | – | – | – | 311.8 to 333.8 | met |
+| dac_step | ≤ 2.5 % | 1.657 | 1.611 | 1.72 | 1.694 | – | met |
+| dac_step_mismatch | ≤ 2.5 % | – | – | – | – | 1.634 to 1.792 | met |
+| osc_ceiling | ≤ 400 MHz | 318.3 | 267.2 | 379.5 | 264.2 | – | met |
+| osc_ceiling_mismatch | ≤ 400 MHz | – | – | – | – | 311.8 to 333.8 | met |
+| q | ≥ 2 ≤ 4.5 | 3.063 | 2.984 | 3.026 | 3.074 | – | met |
+| stable | ≥ 40 dB | 102.7 | 103 | 102.2 | 101.8 | – | met |
+| noise | ≤ 50 nV/rtHz | 34.4 | 35.11 | 33.85 | 32.03 | – | met |
+| thd | ≤ 2 % | 0.2462 | 0.188 | 0.294 | 0.2497 | – | met |
+| startup_low | ≤ 1000 ns | 17.88 | 427.5 | 11.54 | 23.27 | – | met |
+| startup_high | ≤ 1000 ns | 437.8 | 330 | 477.9 | 400.6 | – | met |
+| amp_stable | ≤ 5 % | 0.04227 | 0.01906 | 0.1346 | 0.01011 | – | met |
+| power | ≤ 450 uW | 429 | – | – | – | – | met |
 | bias_start | ≤ 5 us | 1.032 | 1.587 | 0.9314 | 1.407 | – | met |
-| model_match | ≤ 1 % | 0.04016 | 0.03138 | 0.03406 | 0.05428 | – | met |
+| model_match | ≤ 1 % | 0.02254 | 0.1492 | 0.04455 | 0.06539 | – | met |
 | logic_bench | ≤ 0 | 0 | – | – | – | – | met |
 | logic_reset | ≤ 0 | 0 | – | – | – | – | met |
-| flow_setup | ≥ 0 ns | 0.5364 | – | – | – | – | met |
-| flow_hold | ≥ 0 ns | 0.0665 | – | – | – | – | met |
+| flow_setup | ≥ 0 ns | 0.5743 | – | – | – | – | met |
+| flow_hold | ≥ 0 ns | 0.0773 | – | – | – | – | met |
 | flow_drc | ≤ 0 | 0 | – | – | – | – | met |
 | flow_clock | ≥ 400 MHz | 400 | – | – | – | – | met |
-| tails_off | ≤ 1 uA | 0.008983 | 0.02486 | 0.01208 | 0.0003345 | – | met |
-| cal_swing_low | ≥ 5 mV | 6.893 | 6.265 | 7.029 | 5.092 | – | met |
-| cal_swing_high | ≤ 20 mV | 7.083 | 7.39 | 7.4 | 5.339 | – | met |
-| cal_swing_low_mismatch | ≥ 5 mV | – | – | – | – | 6.186 to 7.985 | met |
-| cal_swing_high_mismatch | ≤ 20 mV | – | – | – | – | 6.368 to 8.265 | met |
+| tails_off | ≤ 1 uA | 0.02812 | 0.08639 | 0.03166 | 0.001411 | – | met |
+| cal_swing_low | ≥ 5 mV | 8.918 | 10.07 | 8.704 | 6.84 | – | met |
+| cal_swing_high | ≤ 20 mV | 9.499 | 10.5 | 9.606 | 7.254 | – | met |
+| cal_swing_low_mismatch | ≥ 5 mV | – | – | – | – | 8.399 to 9.766 | met |
+| cal_swing_high_mismatch | ≤ 20 mV | – | – | – | – | 8.918 to 10.51 | met |
 | search_fail | ≤ 0 | 0 | 0 | 0 | 0 | – | met |
+| model_fail | ≤ 0 | 0 | 0 | 0 | 0 | – | met |
+| model_fail_mismatch | ≤ 0 | – | – | – | – | 0 to 0 | met |
+| flow_recovery | ≥ 0 ns | 22.91 | – | – | – | – | met |
+| flow_removal | ≥ 0 ns | 0.1995 | – | – | – | – | met |
+| start_wait | ≥ 0 ns | 362.2 | 372.5 | 322.1 | 399.4 | – | met |
 
 The loop (calib bench: the whole circuit on transistors, cal_ctrl co-simulated in Icarus, 64-cycle
-windows, one target count of 311 at every corner, the tank noise on for the first 1.5 us) kept code
-29, 40, 20 and 37 at tt, slow, fast and slow_cold, with done and no fail, 11.44 us after reset.
-The filter-mode centres at those codes are 199.2, 201.2, 198.6 and 199.4 MHz, and the
-oscillation-to-filter ratios 0.974, 0.971, 0.976 and 0.976, all within 0.3 % of tt's. Before the
-PMOS sources of the pair lost their cascodes the ratio at slow was 2.2 % under tt's and main there
-read 1.45 % or 3 % with the count's phase (`doc/failures/calib_ratio_tails_triode.rst`).
+windows, one target count of 312 at every corner, the tank noise on for the first 0.5 us) kept code
+32, 42, 22 and 43 at tt, slow, fast and slow_cold, with done and no fail, 11.49 us after reset.
+The filter-mode centres at those codes are 198.8, 199.0, 199.4 and 200.6 MHz, the
+oscillation-to-filter ratios 0.9763, 0.9791, 0.9792 and 0.9756, within 0.29 % of tt's, and the
+passband gains -17.27, -19.10, -15.42 and -19.08 dB.
 
 The model bench (AC at all 64 codes and a staircase of the oscillation at eight codes, then the
-model with 256-cycle windows and the target 1245) kept the same codes as calib at every corner and
-read centre errors of 0.20 to 2.10 % over the eight seeds. Seed 7 is the outlier: its ratio is
-1.1 to 1.6 % under the nominal tt ratio at codes 0, 32 and 63, where the other seeds stay within
-0.9 %, and its centre error is 2.10 %; in the run of 8acb9cc, before the change of the sources, the
-seeds read 0.04 to 1.02 %. model_match reads at most 0.054 % between the model and the transistors
-at codes 4, 31 and 58. The logic bench ran 45 checks around the model without a failure, the reset
-test found no unknown output in 35 checks, and the flow closed at 400 MHz on osc_clk with 0.54 ns
-of setup and 0.067 ns of hold slack and no routing violation.
+model with 256-cycle windows and the target 1248) kept the same codes as calib at every corner,
+with no fail at any corner or seed (rows model_fail and model_fail_mismatch), and read centre
+errors of 0.03 to 1.34 % over the eight seeds. Seed 7 is the outlier: its ratio is 1.00 to 1.51 %
+under the nominal tt ratio at codes 0, 32 and 63, where the other seeds stay within 0.82 %; the
+cause is the mismatch of one device, MD1 in dac_conv (`doc/failures/dac_conv_j1_reference_mismatch.rst`).
+model_match reads at most 0.15 % between the model and the transistors at codes 4, 31 and 58. The
+logic bench ran 60 checks around the model without a failure (among them reset released at ten
+phases of clk_ref), the reset test found no unknown output in 35 checks, and the flow closed at
+400 MHz on osc_clk with 0.574 ns of setup, 0.077 ns of hold, 22.9 ns of recovery and 0.200 ns of
+removal slack and no routing violation (1530 cells, 16,937 um²).
 
-The startup bench prints the start-up margin at code 63, the pair's conductance over the tank's
-loss at the calibration operating point: 1.83 at tt, 1.43 at slow, 1.96 at fast and 1.74 at
-slow_cold. amp_stable is read on the noiseless continuation; with the noise on, the envelope varies
-by 18.9, 34.5, 34.9 and 31.3 % (amp_ripple_noise_pct, same order). After a code step from 31 to 32
-the envelope overshoots by 6.3 to 9.9 % and is back within 2 % after 43 to 128 ns.
+The startup bench times the start-up on the tank: from the enable to the first time the
+differential envelope reaches 90 % of its settled value, with osc_clk's edges matching the tank's
+cycles one for one from then on. Code 0 takes 17.9, 427.5, 11.5 and 23.3 ns and code 63 437.8,
+330.0, 477.9 and 400.6 ns (tt, slow, fast, slow_cold), so cal_ctrl's 32-cycle start wait (800 ns)
+leaves 322 ns or more (start_wait). The start-up margin, the pair's conductance over the tank's loss
+at the calibration operating point, is 1.80, 1.74, 1.88 and 1.79 at code 0 and 2.30, 1.92, 2.57 and
+2.13 at code 63. amp_stable is read on the noiseless continuation; with the noise on, the envelope
+varies by 39.3, 15.7, 89.0 and 36.9 % (amp_ripple_noise_pct). After a code step from 31 to 32 the
+envelope overshoots by 4.1 to 11.1 % and is back within 2 % after 54 to 112 ns.
+
+The power row is 429.0 uW at tt: 423.0 uW from vdda and vddd of the bandpass at its trimmed code
+and 5.98 uW for cal_ctrl at rest with clk_ref running (the power bench: the stock flow to the clock
+tree, the cell netlist simulated in Icarus, OpenROAD's power at the typical library). In
+signoff/core.toml the core alone draws 181.4 uW, core_margin (the start-up margin at code 63 of the
+extracted core alone, on the top's calibration bias lines) reads 2.41, 1.98, 2.72 and 2.21 against
+at least 1.85, and latchup_tie, the largest distance from any part of N+ active outside an N-well
+to the nearest substrate tie, is 3.44 um against 20.
 
 Not run by sign-off: the limiter and sf_out benches, as no row uses them.
 
 Bench times of that run are in `doc/bench_times.md`, the crossings in `doc/crossings.md`
-(schematic) and the spread by corner factor in `doc/spread.md` (schematic).
+(schematic with the extracted core) and the spread by corner factor in `doc/spread.md`
+(schematic).
 
-The datasheet is `doc/datasheet.md`. Its curves come from the same CI run: the oscillation
-frequency against code (`doc/dac_curve.png`, dacsweep), the filter-mode centre and the oscillation
-frequency against code (`doc/model_curves.png`, the model bench's curves) and the filter response
-at the kept code (`doc/response.png`, calib), all on the extracted core, drawn by
-`tools/plot_datasheet.py`.
+The datasheet is `doc/datasheet.md`, with the receiver figures (gain at every corner from calib;
+noise figure, impedances, compression, intercept, rejection and group delay at tt from `make
+receiver`). Its curves come from the same CI run: the oscillation frequency against code
+(`doc/dac_curve.png`, dacsweep), the filter-mode centre and the oscillation frequency against
+code (`doc/model_curves.png`, the model bench's curves) and the filter response at the kept code
+(`doc/response.png`, calib), all on the extracted core, drawn by `tools/plot_datasheet.py`.
 
 ## Layout of the project
 
@@ -150,8 +172,11 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item 
 | `make spread` | the oscillation frequency at codes 0, 32 and 63 with one corner factor moved at a time (`doc/spread.md`) |
 | `make crossings` | each block's shortest bench at the crossings of `benches/crossings.toml` (`doc/crossings.md`) |
 | `make settle` | the frequency's settling after the enable and after a code step, which sizes cal_ctrl's waits |
+| `make receiver` | the datasheet's receiver figures at tt: gain, rejection, group delay, impedances, noise figure, compression and IIP3 |
+| `make mismatch-split` | the ratio of one mismatch seed (SEED, default 7) with the MOS mismatch on one block at a time |
+| `make core-bias` | core_margin's bias lines in `signoff/core.toml`, from the whole bandpass at each corner |
 
-The last three are design runs outside CI.
+`make demo` and the rows below it are design runs outside CI.
 
 CI (`.ci/run`) installs the Debian packages it uses and runs `make test`.
 
@@ -169,17 +194,23 @@ Everything below stands in `signoff/pending` with its reason.
 Goals of the plan that are not met yet, also in `signoff/pending` (no row of the specification
 judges them):
 
-- The oscillation-to-filter ratio is within 0.94 % of tt's at codes 0, 32 and 63 at the four
-  corners and within 0.34 % at the kept codes (model bench, extracted core, signoff sim at each
-  corner on f0ec020), but one of the eight mismatch seeds (seed 7) is 1.0 to 1.5 % under the
-  nominal tt ratio, against the plan's 1 % at every corner and seed; its centre error is 1.34 %.
-- g(n1) at the trim code is 7.9, 10.1, 6.6 and 11.1 uS at tt, slow, fast and slow_cold (fmode, same
-  runs), against the 6 uS aimed at; qs, with C(n1) now measured on the simulated core, reads 19.4 to
-  29.1 (`doc/failures/active_inductor_j1_stack_headroom.rst`).
+- The oscillation-to-filter ratio is within 0.81 % of tt's at codes 0, 32 and 63 at the four
+  corners (model bench) and within 0.29 % at the kept codes (calib), but one of the eight mismatch
+  seeds (seed 7) is 1.00 to 1.51 % under the nominal tt ratio, against the plan's 1 % at every
+  corner and seed; its centre error is 1.34 %. The cause is the mismatch of MD1, the j1 line's
+  reference diode in dac_conv; the fix changes neg_gm, dac_conv and the core's layout and is not
+  built (`doc/failures/dac_conv_j1_reference_mismatch.rst`).
+- g(n1) at the trim code is 7.9, 10.1, 6.6 and 11.1 uS at tt, slow, fast and slow_cold (fmode, CI
+  run of aae8ea1), against the 6 uS aimed at; qs reads 19.4 to 29.1. A longer M2 lowered it only
+  with a delay that lifted Q past 4.5, and J1 as one long device raised it by half
+  (`doc/failures/active_inductor_j1_stack_headroom.rst`).
 - M1's current moves between the modes by 1.86, 0.95, 2.72 and 2.11 % at tt, slow, fast and
-  slow_cold (fmode's m1_shift_pct, the largest of codes 0, 32 and 63), against 0.5 %
-  (`doc/failures/neg_gm_tail_balance.rst`). fmode's smallest headroom, margin_mv, which now covers
-  J1, J1C, M1, M2 and J2, holds 27 mV or more at every corner.
+  slow_cold (fmode's m1_shift_pct, the largest of codes 0, 32 and 63), against 0.5 %, and by 1.2 to
+  3.1 % at the four crossings, where margin_mv is -100 mV at fast_hot_low
+  (`doc/failures/neg_gm_tail_balance.rst`, `doc/crossings.md`). fmode's smallest headroom,
+  margin_mv, which covers J1, J1C, M1, M2 and J2, holds 27 mV or more at every corner.
+- dacsweep takes 5.9 to 6.7 minutes a run, over the 6 aimed at in 11 of its 12 runs
+  (`doc/bench_times.md`).
 
 Other limits:
 
@@ -202,6 +233,6 @@ Other limits:
 - The calib loop counts on the noiseless oscillation once the noise is cut at 0.5 us, so the
   count's jitter from the tank noise is not in the bench (`doc/failures/noise_breakpoints.rst`).
 - The limiter swings rail to rail on the tank's noise as soon as it is enabled, so the start-up
-  time is read on the tank's envelope, not on osc_clk alone. Code 63 sets it at every corner: while
-  the start-up overshoot collapses, osc_clk skips cycles for about 15 ns
-  (`doc/failures/limiter_noise_at_fast.rst`).
+  time is read on the tank's envelope, with osc_clk's edges matched to the tank's cycles from then
+  on. The slower of codes 0 and 63 sets the start wait's margin: code 63 at tt, fast and slow_cold,
+  code 0 at slow (CI run of aae8ea1; `doc/failures/limiter_noise_at_fast.rst`).

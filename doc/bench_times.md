@@ -1,5 +1,57 @@
 # Bench times
 
+Minutes of each bench run in the CI run of aae8ea1 (`.ci/run` in a fresh clone with an empty HOME,
+8 cores, on 2026-12-25, extracted core), from its run folders, written by `python3
+tools/bench_times.py build/signoff/gyrator_bpf` after the run had ended. A run starts when sign-off
+writes its command line and ends with the last file written in its folder; the samples column is
+the longest of the eight mismatch runs at tt. logic, reset, flow and power run once, with no corner
+(power at tt alone), and stand under tt. The second table adds every run of a bench, samples
+included, one thread a run: the CPU-minutes of the spec stage. Runs that sign-off made for the
+three planted faults are not in the tables; that stage took 5.1 minutes. The whole CI run took
+31.6 minutes (1898 s), of which signoff/gyrator_bpf.toml's spec stage took 26.3 (1576 s) and
+signoff/core.toml 0.3.
+
+| Bench | fast | slow | slow_cold | tt | tt samples |
+|---|---|---|---|---|---|
+| bias | 0.0 | 0.0 | 0.0 | 0.0 | – |
+| calib | 13.1 | 11.9 | 12.0 | 12.9 | – |
+| dacsweep | 6.7 | 5.9 | 6.1 | 6.1 | 6.7 |
+| flow | – | – | – | 2.5 | – |
+| fmode | 1.5 | 1.3 | 1.5 | 1.5 | – |
+| logic | – | – | – | 0.0 | – |
+| model | 2.7 | 2.2 | 2.6 | 2.7 | 2.7 |
+| model_match | 3.3 | 2.5 | 2.9 | 2.9 | – |
+| noise | 0.3 | 0.3 | 0.3 | 0.3 | – |
+| power | – | – | – | 1.2 | – |
+| reset | – | – | – | 0.0 | – |
+| startup | 5.1 | 4.8 | 4.8 | 4.9 | – |
+| thd | 1.1 | 1.1 | 1.2 | 1.2 | – |
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| bias | 4 | 0.0 |
+| calib | 4 | 50.0 |
+| dacsweep | 12 | 74.7 |
+| flow | 1 | 2.5 |
+| fmode | 4 | 5.9 |
+| logic | 1 | 0.0 |
+| model | 12 | 30.4 |
+| model_match | 4 | 11.5 |
+| noise | 4 | 1.2 |
+| power | 1 | 1.2 |
+| reset | 1 | 0.0 |
+| startup | 4 | 19.6 |
+| thd | 4 | 4.6 |
+| all | 56 | 201.7 |
+
+Against the CI run of 64c1c98 (the table below), the spec stage went from about 375 CPU-minutes
+(48.1 minutes on 8 cores) to 202 (26.3), and the whole run from 56 to 31.6 minutes. calib takes
+11.9 to 13.1 minutes a corner (25 aimed at), startup 4.8 to 5.1 (6 aimed at), and dacsweep 5.9 to
+6.7, over the 6 aimed at at fast and in the longest sample (signoff/pending, dacsweep-minutes). The
+levers and the figures each moved are in the sections that follow.
+
+## The CI run of 64c1c98
+
 Minutes of each bench run in the CI run of 64c1c98 (`.ci/run` in a fresh clone with an empty HOME,
 8 cores, eight runs at a time, extracted core), from its run folders, written by `python3
 tools/bench_times.py build/signoff/gyrator_bpf` after the run had ended. A run starts when sign-off

@@ -8,7 +8,7 @@ oscillator, counts it against the 40 MHz reference and sets the DAC code. The fi
 that code with the negative conductance, the amplitude regulator and the limiter off.
 
 Every figure on this page names its run. "CI run" means `.ci/run` in a fresh clone of commit
-64c1c98 with an empty HOME, 8 cores (the README gives its date and length). Transistor figures
+aae8ea1 with an empty HOME, 8 cores (the README gives its date and length). Transistor figures
 come from the resonator core extracted from its layout (capacitance only) with the other blocks
 schematic; model figures come from the real-number model fed with those transistor curves.
 
@@ -46,7 +46,7 @@ seeds at tt.
 | Pin | Dir | Function |
 |---|---|---|
 | clk_ref | in | 40 MHz reference |
-| rst_n | in | asynchronous reset, starts a search on release |
+| rst_n | in | asynchronous reset, starts a search on release; synchronised to the reference clock inside (asynchronous assert, release on the second reference edge after it) |
 | cal_start | in | a rising edge starts a new search |
 | osc_clk | in | from the bandpass |
 | win_long | in | 256-cycle windows in place of 64 |
@@ -54,8 +54,12 @@ seeds at tt.
 | code[5:0], neg_en, lim_en | out | to the bandpass |
 | done, fail | out | end of the search |
 
-cal_ctrl maps to 1519 cells and 17,790 um² in the kit's stock OpenROAD flow (flow bench of the CI
-run), with osc_clk constrained at 400 MHz and clk_ref at 40 MHz.
+cal_ctrl maps to 1530 cells and 16,937 um² in the kit's stock OpenROAD flow (flow bench of the CI
+run), with osc_clk constrained at 400 MHz and clk_ref at 40 MHz, and rst_n a false path; recovery
+and removal are timed on the synchronised reset. At rest, with clk_ref running, it draws 5.98 uW
+(power bench of the CI run: the flow to its clock tree, the cell netlist in Icarus, OpenROAD's
+power at the typical library), which the power row includes. An upset state or an empty trial bit
+outside idle raises fail.
 
 ## Calibration sequence
 
@@ -74,66 +78,122 @@ run), with osc_clk constrained at 400 MHz and clk_ref at 40 MHz.
    through a watchdog that counts 63 osc_clk edges without a reference toggle).
 
 The target count is one constant for every corner and chip: 200 MHz times the
-oscillation-to-filter ratio at tt (0.973, the model bench's at codes 29 and 30 on the extracted
-core), over 40 MHz, times the window length. That gives 311 for 64 cycles and 1245 for 256.
+oscillation-to-filter ratio at tt (0.9752, the model bench's at code 32 on the extracted core, at
+the oscillating decks' 150 ps step ceiling), over 40 MHz, times the window length. That gives 312
+for 64 cycles and 1248 for 256. For another centre fc, target[11:0] is fc times the same ratio over
+40 MHz times the window; no row judges centres other than 200 MHz yet.
+
+The start wait of 32 reference cycles (800 ns) exceeds the start-up time, timed on the tank's
+envelope, by 362, 373, 322 and 399 ns at tt, slow, fast and slow_cold (row start_wait, startup
+bench of the CI run, the slower of codes 0 and 63).
 
 | Search | Window | Time from reset release to done | Source |
 |---|---|---|---|
-| transistors (calib) | 64 cycles | 11.44 us at every corner | CI run, extracted core |
-| model (model bench) | 256 cycles | 40.19 us at every corner and seed | CI run, model |
+| transistors (calib) | 64 cycles | 11.49 us at every corner | CI run, extracted core |
+| model (model bench) | 256 cycles | 40.24 us at every corner and seed | CI run, model |
 
 ## Results
 
 Every row of the specification and the project's own rows (from tails_off down; see
 `doc/design_review.rst`), from the CI run's `build/signoff/gyrator_bpf/spec/values.csv`, printed
 by `tools/datasheet_table.py`. The margin is the distance of the worst reading from its limit.
-The core's own row, core_power, is in `signoff/core.toml` (167.4 uW at tt, limit 450 uW).
+The rows of signoff/core.toml, on the drawn core alone, are core_power (181.4 uW at tt, limit
+450 uW), core_margin (the start-up margin at code 63 on the top's calibration bias: 2.41, 1.98,
+2.72 and 2.21 at tt, slow, fast and slow_cold, at least 1.85) and latchup_tie (3.44 um, at most
+20 um), same CI run.
 
 | Row | Limit | tt | slow | fast | slow_cold | Mismatch, 8 seeds at tt | Margin | Source |
 |---|---|---|---|---|---|---|---|---|
-| main_tt | ≤ 3 % | 0.4 | – | – | – | – | 2.6 % | extracted core, schematic blocks |
-| main | ≤ 3 % | 0.4 | 0.6 | 0.7 | 0.3 | – | 2.3 % | extracted core, schematic blocks |
-| centre | ≤ 3 % | 0.3806 | 0.5869 | 0.691 | 0.2924 | – | 2.309 % | model, curves from the extracted core |
-| centre_mismatch | ≤ 3 % | – | – | – | – | 0.1986 to 2.099 | 0.901 % | model, curves from the extracted core |
-| centre_stretch | ≤ 1.5 % | 0.3806 | 0.5869 | 0.691 | 0.2924 | – | 0.809 % (stretch) | model, curves from the extracted core |
-| dac_low | ≤ 160 MHz | 115.2 | 98.6 | 134.5 | 102.2 | – | 25.52 MHz | extracted core, schematic blocks |
-| dac_low_mismatch | ≤ 160 MHz | – | – | – | – | 112.5 to 117.5 | 42.51 MHz | extracted core, schematic blocks |
-| dac_high | ≥ 250 MHz | 322.1 | 269.1 | 374.4 | 281.5 | – | 19.14 MHz | extracted core, schematic blocks |
-| dac_high_mismatch | ≥ 250 MHz | – | – | – | – | 316.1 to 333.1 | 66.13 MHz | extracted core, schematic blocks |
-| dac_step | ≤ 2.5 % | 2.121 | 2.133 | 2.036 | 2.332 | – | 0.168 % | extracted core, schematic blocks |
-| dac_step_mismatch | ≤ 2.5 % | – | – | – | – | 2.07 to 2.242 | 0.258 % | extracted core, schematic blocks |
-| osc_ceiling | ≤ 400 MHz | 322.1 | 269.1 | 374.4 | 281.5 | – | 25.58 MHz | extracted core, schematic blocks |
-| osc_ceiling_mismatch | ≤ 400 MHz | – | – | – | – | 316.1 to 333.1 | 66.89 MHz | extracted core, schematic blocks |
-| q | ≥ 2 ≤ 4.5 | 2.979 | 2.955 | 2.862 | 3.112 | – | 0.8618 | extracted core, schematic blocks |
-| stable | ≥ 40 dB | 102.2 | 104.6 | 100.5 | 103.1 | – | 60.46 dB | extracted core, schematic blocks |
-| noise | ≤ 50 nV/rtHz | 32.61 | 33.6 | 31.18 | 31.76 | – | 16.4 nV/rtHz | extracted core, schematic blocks |
-| thd | ≤ 2 % | 0.3214 | 0.2472 | 0.3672 | 0.3333 | – | 1.633 % | extracted core, schematic blocks |
-| startup_low | ≤ 1000 ns | 0.005498 | 0.005555 | 0.005429 | 0.00557 | – | 1000 ns | extracted core, schematic blocks |
-| startup_high | ≤ 1000 ns | 325.9 | 254.3 | 348.5 | 359.9 | – | 640.1 ns | extracted core, schematic blocks |
-| amp_stable | ≤ 5 % | 0.222 | 0.1869 | 0.0354 | 0.9728 | – | 4.027 % | extracted core, schematic blocks |
-| power | ≤ 450 uW | 369 | – | – | – | – | 81.03 uW | extracted core, schematic blocks |
+| main_tt | ≤ 3 % | 0.6 | – | – | – | – | 2.4 % | extracted core, schematic blocks |
+| main | ≤ 3 % | 0.6 | 0.5 | 0.3 | 0.3 | – | 2.4 % | extracted core, schematic blocks |
+| centre | ≤ 3 % | 0.5876 | 0.5153 | 0.292 | 0.2817 | – | 2.412 % | model, curves from the extracted core |
+| centre_mismatch | ≤ 3 % | – | – | – | – | 0.02945 to 1.338 | 1.662 % | model, curves from the extracted core |
+| centre_stretch | ≤ 1.5 % | 0.5876 | 0.5153 | 0.292 | 0.2817 | – | 0.9124 % (stretch) | model, curves from the extracted core |
+| dac_low | ≤ 160 MHz | 118 | 102.4 | 138.7 | 101.3 | – | 21.29 MHz | extracted core, schematic blocks |
+| dac_low_mismatch | ≤ 160 MHz | – | – | – | – | 116.9 to 120.7 | 39.26 MHz | extracted core, schematic blocks |
+| dac_high | ≥ 250 MHz | 318.3 | 267.2 | 379.5 | 264.2 | – | 14.21 MHz | extracted core, schematic blocks |
+| dac_high_mismatch | ≥ 250 MHz | – | – | – | – | 311.8 to 333.8 | 61.81 MHz | extracted core, schematic blocks |
+| dac_step | ≤ 2.5 % | 1.657 | 1.611 | 1.72 | 1.694 | – | 0.78 % | extracted core, schematic blocks |
+| dac_step_mismatch | ≤ 2.5 % | – | – | – | – | 1.634 to 1.792 | 0.708 % | extracted core, schematic blocks |
+| osc_ceiling | ≤ 400 MHz | 318.3 | 267.2 | 379.5 | 264.2 | – | 20.51 MHz | extracted core, schematic blocks |
+| osc_ceiling_mismatch | ≤ 400 MHz | – | – | – | – | 311.8 to 333.8 | 66.17 MHz | extracted core, schematic blocks |
+| q | ≥ 2 ≤ 4.5 | 3.063 | 2.984 | 3.026 | 3.074 | – | 0.9838 | extracted core, schematic blocks |
+| stable | ≥ 40 dB | 102.7 | 103 | 102.2 | 101.8 | – | 61.81 dB | extracted core, schematic blocks |
+| noise | ≤ 50 nV/rtHz | 34.4 | 35.11 | 33.85 | 32.03 | – | 14.89 nV/rtHz | extracted core, schematic blocks |
+| thd | ≤ 2 % | 0.2462 | 0.188 | 0.294 | 0.2497 | – | 1.706 % | extracted core, schematic blocks |
+| startup_low | ≤ 1000 ns | 17.88 | 427.5 | 11.54 | 23.27 | – | 572.5 ns | extracted core, schematic blocks |
+| startup_high | ≤ 1000 ns | 437.8 | 330 | 477.9 | 400.6 | – | 522.1 ns | extracted core, schematic blocks |
+| amp_stable | ≤ 5 % | 0.04227 | 0.01906 | 0.1346 | 0.01011 | – | 4.865 % | extracted core, schematic blocks |
+| power | ≤ 450 uW | 429 | – | – | – | – | 20.98 uW | extracted core, schematic blocks |
 | bias_start | ≤ 5 us | 1.032 | 1.587 | 0.9314 | 1.407 | – | 3.413 us | extracted core, schematic blocks |
-| model_match | ≤ 1 % | 0.04016 | 0.03138 | 0.03406 | 0.05428 | – | 0.9457 % | model against the extracted core |
+| model_match | ≤ 1 % | 0.02254 | 0.1492 | 0.04455 | 0.06539 | – | 0.8508 % | model against the extracted core |
 | logic_bench | ≤ 0 | 0 | – | – | – | – | 0 | RTL and model, Icarus |
 | logic_reset | ≤ 0 | 0 | – | – | – | – | 0 | RTL, Icarus |
-| flow_setup | ≥ 0 ns | 0.5364 | – | – | – | – | 0.5364 ns | routed cal_ctrl, OpenROAD |
-| flow_hold | ≥ 0 ns | 0.0665 | – | – | – | – | 0.0665 ns | routed cal_ctrl, OpenROAD |
+| flow_setup | ≥ 0 ns | 0.5743 | – | – | – | – | 0.5743 ns | routed cal_ctrl, OpenROAD |
+| flow_hold | ≥ 0 ns | 0.0773 | – | – | – | – | 0.0773 ns | routed cal_ctrl, OpenROAD |
 | flow_drc | ≤ 0 | 0 | – | – | – | – | 0 | routed cal_ctrl, OpenROAD |
 | flow_clock | ≥ 400 MHz | 400 | – | – | – | – | 0 MHz | routed cal_ctrl, OpenROAD |
-| tails_off | ≤ 1 uA | 0.008983 | 0.02486 | 0.01208 | 0.0003345 | – | 0.9751 uA | extracted core, schematic blocks |
-| cal_swing_low | ≥ 5 mV | 6.893 | 6.265 | 7.029 | 5.092 | – | 0.092 mV | extracted core, schematic blocks |
-| cal_swing_high | ≤ 20 mV | 7.083 | 7.39 | 7.4 | 5.339 | – | 12.6 mV | extracted core, schematic blocks |
-| cal_swing_low_mismatch | ≥ 5 mV | – | – | – | – | 6.186 to 7.985 | 1.186 mV | extracted core, schematic blocks |
-| cal_swing_high_mismatch | ≤ 20 mV | – | – | – | – | 6.368 to 8.265 | 11.73 mV | extracted core, schematic blocks |
+| tails_off | ≤ 1 uA | 0.02812 | 0.08639 | 0.03166 | 0.001411 | – | 0.9136 uA | extracted core, schematic blocks |
+| cal_swing_low | ≥ 5 mV | 8.918 | 10.07 | 8.704 | 6.84 | – | 1.84 mV | extracted core, schematic blocks |
+| cal_swing_high | ≤ 20 mV | 9.499 | 10.5 | 9.606 | 7.254 | – | 9.5 mV | extracted core, schematic blocks |
+| cal_swing_low_mismatch | ≥ 5 mV | – | – | – | – | 8.399 to 9.766 | 3.399 mV | extracted core, schematic blocks |
+| cal_swing_high_mismatch | ≤ 20 mV | – | – | – | – | 8.918 to 10.51 | 9.49 mV | extracted core, schematic blocks |
 | search_fail | ≤ 0 | 0 | 0 | 0 | 0 | – | 0 | extracted core, schematic blocks |
+| model_fail | ≤ 0 | 0 | 0 | 0 | 0 | – | 0 | model, curves from the extracted core |
+| model_fail_mismatch | ≤ 0 | – | – | – | – | 0 to 0 | 0 | model, curves from the extracted core |
+| flow_recovery | ≥ 0 ns | 22.91 | – | – | – | – | 22.91 ns | routed cal_ctrl, OpenROAD |
+| flow_removal | ≥ 0 ns | 0.1995 | – | – | – | – | 0.1995 ns | routed cal_ctrl, OpenROAD |
+| start_wait | ≥ 0 ns | 362.2 | 372.5 | 322.1 | 399.4 | – | 322.1 ns | extracted core, schematic blocks |
 
-The search on transistors (calib) kept code 29, 40, 20 and 37 (tt, slow, fast, slow_cold), whose
-filter-mode centres are 199.2, 201.2, 198.6 and 199.4 MHz, with oscillation-to-filter ratios of
-0.974, 0.971, 0.976 and 0.976. The model, run with the 256-cycle window on curves from the same
-corner's transistors, kept the same codes. Its ratio is 0.980, 0.973 and 0.970 at codes 0, 32 and
-63 at tt, and 0.975, 0.972 and 0.971 at slow. The model's oscillation frequency agrees with the
-transistors within 0.054 % at codes 4, 31 and 58 (model_match). The logic bench ran 45 checks and the reset test 35, with no failure and no unknown
-output.
+The search on transistors (calib) kept code 32, 42, 22 and 43 (tt, slow, fast, slow_cold), whose
+filter-mode centres are 198.8, 199.0, 199.4 and 200.6 MHz, with oscillation-to-filter ratios of
+0.9763, 0.9791, 0.9792 and 0.9756. The model, run with the 256-cycle window on curves from the same
+corner's transistors, kept the same codes. Its ratio is 0.9802, 0.9752 and 0.9796 at codes 0, 32
+and 63 at tt, and 0.9748, 0.9757 and 0.9752 at slow. The model's oscillation frequency agrees with
+the transistors within 0.15 % at codes 4, 31 and 58 (model_match). The logic bench ran 60 checks
+and the reset test 35, with no failure and no unknown output. The largest DAC step lies at code
+51, 23, 51 and 15 (dacsweep's step_code at tt, slow, fast, slow_cold).
+
+## Receiver figures
+
+What a receiver designer asks first, from design runs outside CI and from calib in CI. The gain is
+from the differential source EMF, behind 100 Ohm a leg, to the differential output loaded with
+100 fF a side.
+
+Passband gain at the code the search kept on transistors (calib's `gain_db`, the peak of the filter
+response at the kept code; CI run, extracted core, schematic blocks):
+
+| Corner | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| Kept code | 32 | 42 | 22 | 43 |
+| Gain at the peak (dB) | -17.27 | -19.10 | -15.42 | -19.08 |
+
+The remaining figures come from `make receiver` (`benches/receiver.sp` and
+`benches/receiver_tones.sp` with `benches/receiver_post.py`, through `benches/crossings.toml`) at tt
+on commit f289bee, whose circuit the later commits leave as it is: extracted core, schematic
+blocks, the code trimmed in the deck to the filter-mode centre nearest 200 MHz (code 32).
+
+| Figure | Value | Conditions |
+|---|---|---|
+| Centre of the response | 198.88 MHz | AC, 2501 points from 100 to 400 MHz |
+| Gain at the peak / at 200 MHz | -17.27 / -17.28 dB | from the EMF, 100 Ohm a leg |
+| Rejection at 100 / 400 MHz | 13.30 / 13.84 dB | under the peak |
+| Group delay at the centre | 5.03 ns | -d(phase)/d(omega) at the peak |
+| Input impedance at 200 MHz | 31.2 kOhm parallel 1.64 fF | differential, inp to inn, filter mode |
+| Output impedance at 200 MHz | 1.99 kOhm parallel 7.44 fF | differential, outp to outn, the 100 fF loads taken out |
+| Output noise at 200 MHz | 34.4 nV/rtHz | differential, .noise |
+| Input-referred noise at 200 MHz | 251 nV/rtHz | output noise over the gain at 200 MHz |
+| Noise figure at 200 MHz | 42.95 dB from 100 Ohm a leg; 45.93 dB from 50 Ohm a leg (100 Ohm differential) | reference temperature 290 K |
+| Input 1 dB compression | 600 mV peak EMF, -6.5 dBm available from 200 Ohm | one tone at 200 MHz, 8 levels from 50 mVpp output up |
+| Output at the compression point | 145 mVpp | differential |
+| IM3, tones at 195 and 205 MHz | -37.0 dBc at 25 mVpp a tone out; -25.2 dBc at 50 mVpp | slope 2.89 between the two |
+| IIP3 | 768 mV peak EMF a tone, -4.3 dBm available from 200 Ohm | extrapolated from the 25 mVpp tones |
+
+The gain is about -17 dB because the input reaches the tank through Rin of 12 kOhm a side while the
+tank's parallel resistance at Q 3 is about 2.3 kOhm, and the followers cost about 2 dB more; the Q
+and noise rows of the specification rest on that divider, so the second-order IP keeps it, and the
+input-referred noise and the noise figure are high for the same reason. The fourth-order version's
+transconductance stage is the route to a higher gain.
 
 ## Curves
 
@@ -164,6 +224,9 @@ with its steering switches below, the units placed common-centroid with dummies.
 ## Known limits
 
 The open items are listed in the README and in `signoff/pending`. Over the eight mismatch seeds
-at tt the calibrated centre of the model lies 0.20 to 2.10 % from 200 MHz; the worst seed's
-oscillation-to-filter ratio is 1.1 to 1.6 % under the nominal one. M1's current moves up to 4.1 %
-between the modes at code 0 at slow_cold, which the ratio already contains.
+at tt the calibrated centre of the model lies 0.03 to 1.34 % from 200 MHz; the worst seed's
+oscillation-to-filter ratio is 1.00 to 1.51 % under the nominal one, through the mismatch of MD1 in
+dac_conv. M1's current moves up to 2.72 % between the modes (fast), which the ratio already
+contains, and g(n1) is 6.6 to 11.1 uS against the 6 aimed at (fmode, CI run). The gain is about
+-17 dB at tt and the noise figure high, because the input network that sets Q and the noise row
+divides the input by about 15 dB.

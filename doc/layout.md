@@ -15,7 +15,7 @@ The rows run from top to bottom as follows, each centred on the line between the
 
 | Row | Contents |
 |---|---|
-| 1 | the two 4u x 4u MIM capacitors of n1, one above each inductor |
+| 1 | the two 7.2u x 7.2u MIM capacitors of n1, one above each inductor |
 | 2 | PMOS: J2 and M2 of xlp, PA and QA, QB and PB, M2 and J2 of xln |
 | 3 | NMOS: J1, J1C and M1 of xlp, TA, CA, MA, MDEG, MB, CB, TB, M1, J1C and J1 of xln |
 | 4 | small devices: the neg_gm cascode gate switches (NG1 to NG3) and the twelve steering switches |
@@ -57,21 +57,24 @@ dummy, so bit 0 alone is off centre, by half a slot.
 
 ## Results
 
-All figures are from the CI run of 64c1c98: `signoff run signoff/core.toml` (extracted, parasitics
-"c"), which ended `SIGNOFF PASS`. The per-net wiring is the sum of the extracted capacitances on
-each net in the core subcircuit that the same run's fmode bench simulated.
+All figures are from the CI run of aae8ea1: `signoff run signoff/core.toml` (extracted, parasitics
+"c"), which ended `SIGNOFF PASS`, and the core that the same CI run's signoff/gyrator_bpf.toml
+extracted for its benches. The per-net wiring is the sum of the extracted capacitances on each net
+in that core subcircuit.
 
 | Item | Result |
 |---|---|
-| Size | 147.5 um x 140.9 um (20,783 um²) |
+| Size | 154.1 um x 148.1 um (22,822 um²) |
 | DRC, kit KLayout deck | no violation |
-| LVS | 69 devices and 25 ports match |
-| Wiring capacitance, all nets | 1449.4 fF |
-| Wiring on tp / tn | 61.8 fF / 62.8 fF |
-| Wiring on xlp_n1 / xln_n1 | 31.2 fF / 33.9 fF |
-| Wiring on xlp_dj1 / xln_dj1 | 7.2 fF / 8.2 fF |
-| Wiring on sa / sb | 29.1 fF / 26.0 fF |
-| core_power, code 32, filter mode, tt | 167.4 uW (at most 450 uW) |
+| LVS | 69 devices, 42 nets and 25 ports match |
+| Wiring capacitance, all nets | 1527.5 fF |
+| Wiring on tp / tn | 70.1 fF / 74.4 fF |
+| Wiring on xlp_n1 / xln_n1 | 33.4 fF / 35.8 fF |
+| Wiring on xlp_dj1 / xln_dj1 | 8.0 fF / 9.1 fF |
+| Wiring on sa / sb | 31.0 fF / 27.9 fF |
+| core_power, code 32, filter mode, tt | 181.4 uW (at most 450 uW) |
+| core_margin, start-up margin at code 63 of the core alone | 2.41, 1.98, 2.72, 2.21 at tt, slow, fast, slow_cold (at least 1.85) |
+| latchup_tie, farthest part of N+ outside an N-well from a substrate tie | 3.44 um (at most 20 um) |
 
 The sa and sb loads differ because MDEG sits on the centre line with five drain stripes on sa and
 four source stripes on sb. The wiring replaces the estimates that the leaves carried before (10 fF
@@ -79,6 +82,12 @@ on t, 4 fF on n1, 8 fF on sa and sb), which were removed from the schematics.
 
 The core_power bench drives the core with voltage sources at the bias voltages of an operating
 point of the whole bandpass at tt, code 32, in filter mode, so its row is held at tt only.
+core_margin drives the core alone with the top's calibration bias lines at each corner (written into
+signoff/core.toml by `make core-bias`), so a lost pair finger or a large added tank capacitance in
+the layout breaks it (the comment above the row in signoff/core.toml has the design runs).
+latchup_tie is printed by `tools/tie_distance.py` from the drawn GDS.
+
+The comparisons below are of earlier layouts and name their runs.
 
 Filter mode of the whole bandpass at tt, from `signoff sim signoff/gyrator_bpf.toml fmode --corner
 tt` on the extracted core and with `--schematic`. The schematic column without wire loads is the
