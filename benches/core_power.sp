@@ -1,5 +1,6 @@
 Resonator core alone in filter mode at code 32, on ideal bias: supply power and DAC current
-* Bias voltages from an operating point of the whole bandpass at tt, code 32, filter mode
+* Bias voltages from an operating point of the whole bandpass at tt, code 32, filter mode, set with
+* the n1 stack of f0ec020 (that commit names no run for them)
 .param vj1=0.298 vj1c=0.503 vj2=0.691 vvbp=0.133 vpu=0.656 vsx=0.038
 
 vdda vdda 0 {vdd}

@@ -27,6 +27,12 @@ BAND_PCT = 2.0
 
 REF_PERIOD = 25e-9
 
+# The swing overshoots after the enable before the regulator pulls it in
+# (doc/failures/amp_reg_start_overshoot.rst). start_decay is the middle of the last cycle before the
+# noise cut whose amplitude exceeds OVERSHOOT_TIMES the settled one; twice lies above the noise's own
+# wander of the envelope (amp_ripple_noise_pct, up to 89 % peak to peak in the CI run of aae8ea1).
+OVERSHOOT_TIMES = 2.0
+
 
 def start_wait(path=ROOT / "rtl" / "cal_ctrl.sv"):
     """cal_ctrl's wait from the enable to its first count window, in seconds."""
@@ -53,9 +59,42 @@ def both_codes(low, high, wait):
     }
 
 
+def start_overshoot(data):
+    """Largest cycle amplitude from the enable to the noise cut over the settled amplitude, and the
+    time from the enable to the middle of the last cycle in that stretch above OVERSHOOT_TIMES the
+    settled one (zero when there is none)."""
+    t = data["time"]
+    supply = data["v(negen)"].max()
+    enable = measure.crossings(t, data["v(negen)"], supply / 2, "rise")
+    if len(enable) != 1:
+        raise measure.MeasureError(f"{len(enable)} enable edges, one expected")
+    tank = data["v(xdut.tp)"] - data["v(xdut.tn)"]
+    settled, _ = measure.envelope_ripple(t, tank, enable[0] + SETTLED[0], enable[0] + SETTLED[1])
+    cycles, times = measure.cycle_amplitudes(t, tank, enable[0], enable[0] + NOISY[1])
+    above = times[cycles > OVERSHOOT_TIMES * settled.mean()]
+    decay = float(above.max() - enable[0]) if len(above) else 0.0
+    return float(cycles.max() / settled.mean()), decay
+
+
+def overshoot_figures(low, high, wait):
+    """start_peak_x and start_decay_ns at codes 0 and 63 (each as start_overshoot() gives them), and
+    what the later of the two decays leaves of the start wait."""
+    return {
+        "start_peak_x0": low[0],
+        "start_peak_x63": high[0],
+        "start_decay_ns0": low[1] * 1e9,
+        "start_decay_ns63": high[1] * 1e9,
+        "start_decay_margin_ns": (wait - max(low[1], high[1])) * 1e9,
+    }
+
+
+def read_code(path):
+    return measure.read_wrdata(path, columns=("time", "v(oscclk)", "v(negen)", "v(xdut.tp)", "v(xdut.tn)"),
+                               min_rows=1000)
+
+
 def one_code(path):
-    return figures(measure.read_wrdata(path, columns=("time", "v(oscclk)", "v(negen)", "v(xdut.tp)", "v(xdut.tn)"),
-                                       min_rows=1000))
+    return figures(read_code(path))
 
 
 def figures(data):
@@ -92,12 +131,14 @@ def step_response(t, tank, step=STEP, end=STEP_END):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    low = one_code(folder / "startup0.txt")
-    high = one_code(folder / "startup63.txt")
+    records = [read_code(folder / name) for name in ("startup0.txt", "startup63.txt")]
+    low, high = (figures(data) for data in records)
     data = measure.read_wrdata(folder / "startupstep.txt", columns=("time", "v(xdut.tp)", "v(xdut.tn)"),
                                min_rows=1000)
     overshoot, settle, final = step_response(data["time"], data["v(xdut.tp)"] - data["v(xdut.tn)"])
     for name, value in both_codes(low, high, start_wait()).items():
+        print(f"{name} = {value:.4g}")
+    for name, value in overshoot_figures(*(start_overshoot(data) for data in records), start_wait()).items():
         print(f"{name} = {value:.4g}")
     print(f"step_overshoot_pct = {overshoot:.4g}")
     print(f"step_settle_ns = {settle * 1e9:.4g}")

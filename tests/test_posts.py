@@ -151,6 +151,37 @@ class StartupTest(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             startup_post.one_code(ROOT / "tests" / "cases" / "no_such_run.txt")
 
+    def test_known_overshoot(self):
+        # six times the settled swing at the enable, decaying with 100 ns: above twice it until
+        # 100 ns times ln 5 after the enable; the first whole cycle ends within two 5 ns periods of
+        # the enable, where the envelope has fallen to 5.5 to 6 times
+        def envelope(t):
+            since = np.clip(t - 50e-9, 0, None)
+            return 0.04 * (1 + 5 * np.exp(-since / 100e-9))
+        peak, decay = startup_post.start_overshoot(start(envelope=envelope))
+        self.assertAlmostEqual(peak, 5.75, delta=0.25)
+        self.assertAlmostEqual(decay, 100e-9 * np.log(5), delta=5e-9)  # a cycle is timed at its middle
+
+    def test_no_overshoot(self):
+        peak, decay = startup_post.start_overshoot(start())
+        self.assertAlmostEqual(peak, 1.0, delta=0.01)
+        self.assertEqual(decay, 0.0)
+
+    def test_later_decay_of_both_codes(self):
+        low, high = (7.0, 400e-9), (11.0, 500e-9)
+        for found in (startup_post.overshoot_figures(low, high, 800e-9),
+                      startup_post.overshoot_figures(high, low, 800e-9)):
+            self.assertAlmostEqual(found["start_decay_margin_ns"], 300, delta=1e-9)
+        found = startup_post.overshoot_figures(low, high, 800e-9)
+        self.assertAlmostEqual(found["start_peak_x0"], 7.0, delta=1e-12)
+        self.assertAlmostEqual(found["start_decay_ns63"], 500, delta=1e-9)
+
+    def test_overshoot_needs_one_enable(self):
+        data = start()
+        data["v(negen)"] = 1.2 - data["v(negen)"]
+        with self.assertRaises(measure.MeasureError):
+            startup_post.start_overshoot(data)
+
 
 class CalibLogTest(unittest.TestCase):
     def test_last_value_taken(self):

@@ -33,10 +33,10 @@ def dac_array(path):
     for bit in range(6):
         width = SWITCH_W[bit]
         switches.append(P(f"MS{bit}A", "sx", f"b{bit}n", f"u{bit}", "vdda", width, "0.13u", 1,
-                          "steers the bit into sx"))
+                          f"{width}/0.13u: steers the bit into sx; narrow against its gate's kick into sx"))
         switches.append(P(f"MS{bit}B", "vss", f"b{bit}", f"u{bit}", "vdda", width, "0.13u", 1,
-                          "dumps the bit into vss"))
-    place(s, 3000, -400, "steering switches", switches, per_row=2)
+                          f"{width}/0.13u: dumps the bit into vss; as narrow as its partner"))
+    place(s, 3000, -400, "steering switches, the narrowest the core's wiring draws", switches, per_row=2)
     s.write(path, GENERATOR)
 
 

@@ -399,7 +399,7 @@ C {lab_pin.sym} 360 2050 0 1 {name=l259 sig_type=std_logic lab=j1}
 C {lab_pin.sym} 320 2080 0 0 {name=l260 sig_type=std_logic lab=j1c}
 C {lab_pin.sym} 360 2110 0 1 {name=l261 sig_type=std_logic lab=rd1}
 C {lab_pin.sym} 360 2080 0 1 {name=l262 sig_type=std_logic lab=vss}
-T {4 x 6u/1u: cascode like J1C, MD1 sees the drain voltage of the neg_gm tails} 280 2125 0 0 0.18 0.18 {}
+T {2 x 6u/1u: cascode like J1C, MD1 sees the drain voltage of the neg_gm tails} 280 2125 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 2080 0 0 {name=MC3
 l=1u
 w=12u

@@ -41,3 +41,7 @@ set by the code edge alone.
 The bench keeps the 150 ps ceiling, since no row reads these two figures and the step run at 20 ps
 would cost more than the rest of the bench. They are a rough guide to the loop's response to a carry
 and are not to be compared across step ceilings.
+
+The CI run of aae8ea1, on the later n1 stack and at the same 150 ps ceiling, read 4.1 to 11.1 % and
+54 to 112 ns at the four corners (11.05 % and 111.5 ns at slow_cold), against 5.67 % and 63.1 ns in
+the runs above, which again shows that the two figures are not settled.

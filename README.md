@@ -109,7 +109,9 @@ leaves 322 ns or more (start_wait). The start-up margin, the pair's conductance 
 at the calibration operating point, is 1.80, 1.74, 1.88 and 1.79 at code 0 and 2.30, 1.92, 2.57 and
 2.13 at code 63. amp_stable is read on the noiseless continuation; with the noise on, the envelope
 varies by 39.3, 15.7, 89.0 and 36.9 % (amp_ripple_noise_pct). After a code step from 31 to 32 the
-envelope overshoots by 4.1 to 11.1 % and is back within 2 % after 54 to 112 ns.
+envelope overshoots by 4.1 to 11.1 % and is back within 2 % after 54 to 112 ns; no row reads these
+two, which move with the step ceiling and are only a rough guide
+(`doc/failures/startup_step_convergence.rst`).
 
 The power row is 429.0 uW at tt: 423.0 uW from vdda and vddd of the bandpass at its trimmed code
 and 5.98 uW for cal_ctrl at rest with clk_ref running (the power bench: the stock flow to the clock
@@ -211,6 +213,11 @@ judges them):
   margin_mv, which covers J1, J1C, M1, M2 and J2, holds 27 mV or more at every corner.
 - dacsweep takes 5.9 to 6.7 minutes a run, over the 6 aimed at in 11 of its 12 runs
   (`doc/bench_times.md`).
+- After the enable the calibration swing overshoots to 7.2 to 12.6 times its settled value (about
+  60 to 120 mV a side) and stays above twice it until 377 to 503 ns after the enable, within
+  cal_ctrl's 800 ns start wait by 297 ns or more (startup bench's start_peak_x and start_decay_ns,
+  read from the records of the CI run of aae8ea1); the plan asks about 10 mV a side, and the cause
+  is not found (`doc/failures/amp_reg_start_overshoot.rst`).
 
 Other limits:
 

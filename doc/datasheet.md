@@ -65,7 +65,9 @@ outside idle raises fail.
 
 1. After reset, or on a rising `cal_start`, cal_ctrl raises `neg_en` and `lim_en`. The input
    switches open, the negative conductance and the amplitude regulator turn on, and the resonator
-   grows from its own noise to about 10 mV a side.
+   grows from its own noise. It overshoots to about 60 to 120 mV a side and comes within twice its
+   settled swing of about 7 to 11 mV a side by 377 to 503 ns after the enable (startup bench, CI
+   run, extracted core, codes 0 and 63).
 2. After 32 reference cycles (800 ns), the limited oscillation on `osc_clk` is counted over a window
    of 64 reference cycles (1.6 us; 256 cycles, 6.4 us, with `win_long`) at each trial code of a
    successive approximation from code 32, with 4 reference cycles (100 ns) of settling after each
@@ -206,9 +208,10 @@ files of the CI run, extracted core, nominal devices. The model is built on thes
 ![Oscillation frequency against DAC code at four corners](dac_curve.png)
 
 Oscillation frequency against code, from the dacsweep bench of the CI run (extracted core, nominal
-devices). The range is 115.2 to 322.1 MHz at tt, 98.6 to 269.1 MHz at slow,
-134.5 to 374.4 MHz at fast and 102.2 to 281.5 MHz at slow_cold. The transient reads these about 0.1 % low at 180 MHz and
-0.24 % low at 275 MHz (step error, `doc/failures/noise_breakpoints.rst`).
+devices). The range is 118.0 to 318.3 MHz at tt, 102.4 to 267.2 MHz at slow, 138.7 to 379.5 MHz at
+fast and 101.3 to 264.2 MHz at slow_cold. At its 150 ps step ceiling the transient reads an
+oscillation low by about (2 pi f h)^2 / 12: about 0.3 % at 200 MHz and 1 % at fast's top code
+(dacsweep's comment and `doc/bench_times.md`).
 
 ![Filter response at the calibrated code at four corners](response.png)
 
