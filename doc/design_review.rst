@@ -342,3 +342,9 @@ names the run that covers it. Runs are the project's own benches under ``signoff
        layout can break: core_margin, the start-up margin at code 63 of the extracted core alone on
        the top's calibration bias (``make core-bias``), at least 1.85.
      - power at tt; core_margin at every corner in ``signoff/core.toml``.
+   * - R30
+     - The datasheet did not say that the kept code holds only at the supply and temperature of the
+       search.
+     - minor
+     - The calibration sequence says so and asks for a new search after either moves.
+     - the datasheet's calibration sequence.

@@ -79,6 +79,10 @@ outside idle raises fail.
    disagree by more than a sixteenth, or when the reference stops (in a window, or between windows
    through a watchdog that counts 63 osc_clk edges without a reference toggle).
 
+The kept code holds for the supply and temperature at which the search ran. At a held code the
+centre moves with both, so raise `cal_start` for a new search after either has moved; the input
+switches are open again while that search runs, as in step 1.
+
 The target count is one constant for every corner and chip: 200 MHz times the
 oscillation-to-filter ratio at tt (0.9752, the model bench's at code 32 on the extracted core, at
 the oscillating decks' 150 ps step ceiling), over 40 MHz, times the window length. That gives 312
