@@ -50,6 +50,50 @@ Against the CI run of 64c1c98 (the table below), the spec stage went from about 
 6.7, over the 6 aimed at at fast and in the longest sample (signoff/pending, dacsweep-minutes). The
 levers and the figures each moved are in the sections that follow.
 
+## The CI run of c2281f7
+
+c2281f7 changes the datasheet and the design review alone, so its netlists, benches and decks are
+those of aae8ea1. `.ci/run` in a fresh clone of it with an empty HOME, 8 cores, on 2026-12-26,
+ended `SIGNOFF PASS` for both configurations, and `tools/datasheet_table.py` printed every row's
+figures from its `values.csv` the same as from the run of aae8ea1. It took 43.7 minutes: the spec
+stage 2237 s and 287 CPU-minutes, the faults stage 5.9 minutes. On the same decks the benches took
+about 1.4 times their minutes of aae8ea1's run (1.0 to 1.6 on the rounded figures of the two
+tables). Its minutes, written by `python3 tools/bench_times.py build/signoff/gyrator_bpf` after
+the run had ended:
+
+| Bench | fast | slow | slow_cold | tt | tt samples |
+|---|---|---|---|---|---|
+| bias | 0.0 | 0.0 | 0.0 | 0.0 | – |
+| calib | 19.1 | 17.2 | 17.1 | 18.7 | – |
+| dacsweep | 9.2 | 8.4 | 8.5 | 8.6 | 9.2 |
+| flow | – | – | – | 3.6 | – |
+| fmode | 1.8 | 1.9 | 1.8 | 2.1 | – |
+| logic | – | – | – | 0.0 | – |
+| model | 4.0 | 3.3 | 3.5 | 3.7 | 4.3 |
+| model_match | 4.5 | 3.6 | 3.9 | 4.3 | – |
+| noise | 0.3 | 0.3 | 0.4 | 0.3 | – |
+| power | – | – | – | 1.5 | – |
+| reset | – | – | – | 0.0 | – |
+| startup | 7.5 | 6.7 | 6.8 | 7.3 | – |
+| thd | 1.5 | 1.5 | 1.5 | 1.6 | – |
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| bias | 4 | 0.0 |
+| calib | 4 | 72.1 |
+| dacsweep | 12 | 104.9 |
+| flow | 1 | 3.6 |
+| fmode | 4 | 7.7 |
+| logic | 1 | 0.0 |
+| model | 12 | 45.6 |
+| model_match | 4 | 16.4 |
+| noise | 4 | 1.3 |
+| power | 1 | 1.5 |
+| reset | 1 | 0.0 |
+| startup | 4 | 28.3 |
+| thd | 4 | 6.1 |
+| all | 56 | 287.4 |
+
 ## The CI run of 64c1c98
 
 Minutes of each bench run in the CI run of 64c1c98 (`.ci/run` in a fresh clone with an empty HOME,
