@@ -347,4 +347,4 @@ names the run that covers it. Runs are the project's own benches under ``signoff
        search.
      - minor
      - The calibration sequence says so and asks for a new search after either moves.
-     - the datasheet's calibration sequence.
+     - no run; the datasheet's text.

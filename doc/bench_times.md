@@ -53,9 +53,9 @@ levers and the figures each moved are in the sections that follow.
 ## The CI run of c2281f7
 
 c2281f7 changes the datasheet and the design review alone, so its netlists, benches and decks are
-those of aae8ea1. `.ci/run` in a fresh clone of it with an empty HOME, 8 cores, on 2026-12-26,
-ended `SIGNOFF PASS` for both configurations, and `tools/datasheet_table.py` printed every row's
-figures from its `values.csv` the same as from the run of aae8ea1. It took 43.7 minutes: the spec
+those of aae8ea1 (extracted core). `.ci/run` in a fresh clone of it with an empty HOME, 8 cores,
+on 2026-12-26, ended `SIGNOFF PASS` for both configurations, and `tools/datasheet_table.py`
+printed every row's figures from its `values.csv` the same as from the run of aae8ea1. It took 43.7 minutes: the spec
 stage 2237 s and 287 CPU-minutes, the faults stage 5.9 minutes. On the same decks the benches took
 about 1.4 times their minutes of aae8ea1's run (1.0 to 1.6 on the rounded figures of the two
 tables). Its minutes, written by `python3 tools/bench_times.py build/signoff/gyrator_bpf` after
